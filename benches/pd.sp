@@ -1,0 +1,29 @@
+* pd: power-down current after a completed start, clock stopped
+.include spice/ldo_core.spice
+.include spice/ldo_logic.spice
+.include spice/birate_ldo.spice
+
+vsup vsrc 0 {vdd}
+rsup vsrc vin 0.5
+vref vrefs 0 {vref}
+rref vrefs vref 1k
+
+vclk clkp 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
+vrun runs 0 pwl(0 0 17u 0 17.002u {vdd})
+xirun runs 0 0 vin vin run sky130_fd_sc_hd__inv_1
+xgclk clkp run 0 0 vin vin clk sky130_fd_sc_hd__and2_1
+vrst rsts 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
+ven ens 0 pwl(0 {vdd} 1u {vdd} 1.002u 0 18u 0 18.002u {vdd})
+xirst rsts 0 0 vin vin rst_n sky130_fd_sc_hd__inv_1
+xien ens 0 0 vin vin en sky130_fd_sc_hd__inv_1
+
+xdut vin 0 vref vout clk en rst_n ready birate_ldo
+
+.control
+save v(vout) v(ready) i(vsup)
+tran 5n 28u
+meas tran isup avg i(vsup) from=25u to=28u
+let ipd = -isup*1e6
+echo "ipd_ua = $&ipd"
+.endc
+.end

@@ -1,0 +1,51 @@
+"""Post-processing of the start bench: cold start and warm wake settling, peak and inrush."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rawfile  # noqa: E402
+import settle  # noqa: E402
+
+TOLERANCE = 0.01
+
+
+def measure(plot, vdd):
+    t = plot["time"]
+    vout = plot["v(vout)"]
+    en = plot["v(en)"]
+    ready = plot["v(ready)"]
+    supply = -plot["i(vsup)"]
+    half = vdd / 2
+
+    cold = settle.crossing(t, en, half, rising=True)
+    down = settle.crossing(t, en, half, rising=False, after=cold)
+    wake = settle.crossing(t, en, half, rising=True, after=down)
+    end = t[-1]
+
+    cold_final = settle.window_mean(t, vout, down - 1e-6, down)
+    wake_final = settle.window_mean(t, vout, end - 1e-6, end)
+    figures = {
+        "t_cold_us": settle.settling_time(t, vout, cold, down, cold_final, TOLERANCE) * 1e6,
+        "t_wake_us": settle.settling_time(t, vout, wake, end, wake_final, TOLERANCE) * 1e6,
+        "t_ready_us": (settle.crossing(t, ready, half, True, cold) - cold) * 1e6,
+        "t_ready_wake_us": (settle.crossing(t, ready, half, True, wake) - wake) * 1e6,
+    }
+    cold_span = (t >= cold) & (t <= down)
+    figures["peak_mv"] = (float(np.max(vout[cold_span])) - cold_final) * 1e3
+    figures["inrush_ma"] = float(np.max(supply[cold_span])) * 1e3
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    plots = rawfile.read(os.path.join(folder, "start.raw"))
+    for name, value in measure(plots[0], vdd).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,42 @@
+* ldo_filter: A2's slow reference, VOUT through a 13 us RC low-pass
+.subckt ldo_filter VIN VSS EN PRESET VOUT VFILT
+
+* local complements
+xinve EN VSS VSS VIN VIN enb sky130_fd_sc_hd__inv_1
+xinvp PRESET VSS VSS VIN VIN presetb sky130_fd_sc_hd__inv_1
+
+* isolation switch, open in power-down so VFILT holds
+* minimum size keeps its junction leakage onto VFILT small
+xmisn VOUT EN vin_f VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmisp VOUT enb vin_f VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* filter resistor, 2.4 MOhm in ten segments
+* tau = 2.4 MOhm x 6 pF = 14 us, still 10 us with low res and low cap
+xrf0 vin_f rf0 VSS sky130_fd_pr__res_high_po w=0.35 l=258
+xrf1 rf0 rf1 VSS sky130_fd_pr__res_high_po w=0.35 l=258
+xrf2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.35 l=258
+xrf3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.35 l=258
+xrf4 rf3 rf4 VSS sky130_fd_pr__res_high_po w=0.35 l=258
+xrf5 rf4 rf5 VSS sky130_fd_pr__res_high_po w=0.35 l=258
+xrf6 rf5 rf6 VSS sky130_fd_pr__res_high_po w=0.35 l=258
+xrf7 rf6 rf7 VSS sky130_fd_pr__res_high_po w=0.35 l=258
+xrf8 rf7 rf8 VSS sky130_fd_pr__res_high_po w=0.35 l=258
+xrf9 rf8 VFILT VSS sky130_fd_pr__res_high_po w=0.35 l=258
+
+* preset switch across the resistor
+* 2 um: VFILT follows VOUT within 100 ns with 6 pF
+xmprn vin_f PRESET VFILT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmprp vin_f presetb VFILT VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+
+* filter capacitor, 4 x 27.2 um x 27.2 um = 6 pF
+xcf1 VFILT VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+xcf2 VFILT VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+xcf3 VFILT VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+xcf4 VFILT VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+
+* wire load estimates
+cw_vinf vin_f VSS 5f
+cw_vfilt VFILT VSS 5f
+cw_enb enb VSS 1f
+cw_presetb presetb VSS 1f
+.ends ldo_filter

@@ -1,0 +1,28 @@
+* ldo_softstart: A1's reference, VREF ramped through an RC
+.subckt ldo_softstart VIN VSS EN BYP VREF VRS
+
+* local complements
+xinve EN VSS VSS VIN VIN enb sky130_fd_sc_hd__inv_1
+xinvb BYP VSS VSS VIN VIN bypb sky130_fd_sc_hd__inv_1
+
+* ramp RC, tau = 243 kOhm x 2 pF = 0.5 us, so 99 % in 2.3 us
+xrs0 VREF rs0 VSS sky130_fd_pr__res_high_po w=0.35 l=130
+xrs1 rs0 vcap VSS sky130_fd_pr__res_high_po w=0.35 l=130
+xcs vcap VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* reset to VSS while EN is low
+xmrst vcap enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output select: VREF directly in bypass, else the ramp
+* transmission gates, since VRS runs from 0 to 0.6 V
+xmbyn VREF BYP VRS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbyp VREF bypb VRS VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrmn vcap bypb VRS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrmp vcap BYP VRS VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire load estimates
+cw_vcap vcap VSS 3f
+cw_vrs VRS VSS 3f
+cw_enb enb VSS 1f
+cw_bypb bypb VSS 1f
+.ends ldo_softstart
