@@ -36,8 +36,8 @@ meas tran b4 find v(xdut.t4) at=34u
 let err_0m1 = (v_0m1 - 1.2)/1.2*100
 let err_10m = (v_10m - 1.2)/1.2*100
 let worst = max(abs(err_0m1), abs(err_10m))
-let code = (b0 > 0.9) + 2*(b1 > 0.9) + 4*(b2 > 0.9) + 8*(b3 > 0.9) + 16*(b4 > 0.9)
-let ready_ok = ready_end > 0.9
+let code = (b0 gt 0.9) + 2*(b1 gt 0.9) + 4*(b2 gt 0.9) + 8*(b3 gt 0.9) + 16*(b4 gt 0.9)
+let ready_ok = ready_end gt 0.9
 echo "err_0m1_pct = $&err_0m1"
 echo "err_10m_pct = $&err_10m"
 echo "code = $&code"

@@ -27,7 +27,7 @@ meas tran ready_end find v(ready) at=24u
 meas tran vout_end avg v(vout) from=21u to=24u
 let iq = -isup*1e6
 echo "vout_v = $&vout_end"
-if ready_end > 0.9
+if ready_end gt 0.9
   echo "iq_ua = $&iq"
 end
 .endc

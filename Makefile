@@ -1,0 +1,37 @@
+# birate-ldo build and check targets
+
+BUILD := build
+RTL := rtl/ldo_ctrl.sv
+COSIM_TOP := rtl/ldo_ctrl_cosim.sv
+COSIM_LIB := $(BUILD)/cosim/ldo_ctrl_cosim.so
+
+.PHONY: all cosim logic-tb synth-check clean
+
+all: cosim
+
+# Verilated ldo_ctrl for d_cosim
+# vlnggen names the library after the first source that ends in .v, so the top is linked in under
+# that name. Verilator reads it as SystemVerilog all the same.
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): $(RTL) $(COSIM_TOP)
+	rm -rf $(BUILD)/cosim
+	mkdir -p $(BUILD)/cosim
+	ln -s $(abspath $(COSIM_TOP)) $(BUILD)/cosim/ldo_ctrl_cosim.v
+	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module ldo_ctrl_cosim \
+		$(abspath $(RTL)) ldo_ctrl_cosim.v
+	test -f $@
+
+# Icarus testbench, including the reset test
+logic-tb:
+	mkdir -p $(BUILD)/logic
+	iverilog -g2012 -o $(BUILD)/logic/ldo_ctrl_tb.vvp tests/ldo_ctrl_tb.sv $(RTL)
+	vvp -n $(BUILD)/logic/ldo_ctrl_tb.vvp
+
+synth-check:
+	mkdir -p $(BUILD)/synth
+	yosys -q -p "read_slang $(RTL); synth -top ldo_ctrl; check -assert; tee -o $(BUILD)/synth/ldo_ctrl_stat.txt stat"
+	cat $(BUILD)/synth/ldo_ctrl_stat.txt
+
+clean:
+	rm -rf $(BUILD)

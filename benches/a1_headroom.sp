@@ -1,0 +1,41 @@
+A1 tail headroom at 0.6 V input common mode
+
+vdd vin 0 {vdd}
+vref vrefs 0 {vref}
+rref vrefs vref 1k
+rfb vrefs vfb 1k
+rrs vrefs vrs 1k
+iba ib 0 1u
+ibd ibd 0 1u
+
+* controls through kit drivers: EN high, CAL and EQ low, code 16
+ven en_s 0 {vdd}
+vlo lo_s 0 0
+xben en_s 0 0 vin vin en sky130_fd_sc_hd__buf_2
+xbcal lo_s 0 0 vin vin cal sky130_fd_sc_hd__buf_2
+xbeq lo_s 0 0 vin vin eq sky130_fd_sc_hd__buf_2
+xbt0 lo_s 0 0 vin vin t0 sky130_fd_sc_hd__buf_2
+xbt1 lo_s 0 0 vin vin t1 sky130_fd_sc_hd__buf_2
+xbt2 lo_s 0 0 vin vin t2 sky130_fd_sc_hd__buf_2
+xbt3 lo_s 0 0 vin vin t3 sky130_fd_sc_hd__buf_2
+xbt4 en_s 0 0 vin vin t4 sky130_fd_sc_hd__buf_2
+xbh lo_s 0 0 vin vin half sky130_fd_sc_hd__buf_2
+
+xdut vin 0 en cal eq vfb vref vrs gate cmp ib itp itn ldo_a1
+xdac vin 0 ibd t0 t1 t2 t3 t4 half itp itn ldo_trimdac
+xlat vin 0 lo cmp q ldo_latch
+vlat lo 0 0
+
+* pass gate load, about 1000 um of pfet_01v8 with its drain at 1.2 V
+vout vout 0 1.2
+xmp vout gate vin vin sky130_fd_pr__pfet_01v8 w=20 nf=4 m=50 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+.control
+op
+let vds = v(vin) - v(xdut.tail)
+let vdsat = abs(@m.xdut.xtail.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = (vds - vdsat)*1000
+print vdsat v(xdut.tail) v(itp) v(itn) v(cmp)
+echo "tail_margin_mv = $&margin"
+.endc
+.end
