@@ -5,7 +5,7 @@ RTL := rtl/ldo_ctrl.sv
 COSIM_TOP := rtl/ldo_ctrl_cosim.sv
 COSIM_LIB := $(BUILD)/cosim/ldo_ctrl_cosim.so
 
-.PHONY: all cosim logic-tb synth-check clean
+.PHONY: all cosim logic-tb logic-reset synth-check sim test review clean
 
 all: cosim
 
@@ -28,10 +28,26 @@ logic-tb:
 	iverilog -g2012 -o $(BUILD)/logic/ldo_ctrl_tb.vvp tests/ldo_ctrl_tb.sv $(RTL)
 	vvp -n $(BUILD)/logic/ldo_ctrl_tb.vvp
 
+# Icarus reset test: prints unknown_outputs
+logic-reset:
+	mkdir -p $(BUILD)/logic
+	iverilog -g2012 -o $(BUILD)/logic/ldo_ctrl_reset_tb.vvp tests/ldo_ctrl_reset_tb.sv $(RTL)
+	vvp -n $(BUILD)/logic/ldo_ctrl_reset_tb.vvp
+
 synth-check:
 	mkdir -p $(BUILD)/synth
 	yosys -q -p "read_slang $(RTL); synth -top ldo_ctrl; check -assert; tee -o $(BUILD)/synth/ldo_ctrl_stat.txt stat"
 	cat $(BUILD)/synth/ldo_ctrl_stat.txt
+
+# Main job: the whole IP at typical, cold start with calibration and a load ramp
+sim: cosim
+	signoff sim signoff/birate-ldo.toml function --corner tt_27C_1v80
+
+# Tests and the whole sign-off; only its last line SIGNOFF PASS is signed off
+test: cosim
+	python3 -m pytest -q tests
+	$(MAKE) -s logic-tb
+	signoff run signoff/birate-ldo.toml
 
 clean:
 	rm -rf $(BUILD)

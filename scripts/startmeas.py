@@ -13,6 +13,7 @@ TOLERANCE = 0.01
 
 
 def measure(plot, vdd):
+    """Figures of one start run, and the reasons for any figure that could not be taken."""
     t = plot["time"]
     vout = plot["v(vout)"]
     en = plot["v(en)"]
@@ -24,27 +25,37 @@ def measure(plot, vdd):
     down = settle.crossing(t, en, half, rising=False, after=cold)
     wake = settle.crossing(t, en, half, rising=True, after=down)
     end = t[-1]
-
     cold_final = settle.window_mean(t, vout, down - 1e-6, down)
     wake_final = settle.window_mean(t, vout, end - 1e-6, end)
-    figures = {
-        "t_cold_us": settle.settling_time(t, vout, cold, down, cold_final, TOLERANCE) * 1e6,
-        "t_wake_us": settle.settling_time(t, vout, wake, end, wake_final, TOLERANCE) * 1e6,
-        "t_ready_us": (settle.crossing(t, ready, half, True, cold) - cold) * 1e6,
-        "t_ready_wake_us": (settle.crossing(t, ready, half, True, wake) - wake) * 1e6,
-    }
     cold_span = (t >= cold) & (t <= down)
-    figures["peak_mv"] = (float(np.max(vout[cold_span])) - cold_final) * 1e3
-    figures["inrush_ma"] = float(np.max(supply[cold_span])) * 1e3
-    return figures
+
+    steps = {
+        "t_cold_us": lambda: settle.settling_time(t, vout, cold, down, cold_final, TOLERANCE) * 1e6,
+        "t_wake_us": lambda: settle.settling_time(t, vout, wake, end, wake_final, TOLERANCE) * 1e6,
+        "t_ready_us": lambda: (settle.crossing(t, ready, half, True, cold) - cold) * 1e6,
+        "t_ready_wake_us": lambda: (settle.crossing(t, ready, half, True, wake) - wake) * 1e6,
+        "peak_mv": lambda: (float(np.max(vout[cold_span])) - cold_final) * 1e3,
+        "inrush_ma": lambda: float(np.max(supply[cold_span])) * 1e3,
+    }
+    figures, problems = {}, {}
+    for name, step in steps.items():
+        try:
+            figures[name] = step()
+        except settle.MeasureError as error:
+            problems[name] = str(error)
+    return figures, problems
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     plots = rawfile.read(os.path.join(folder, "start.raw"))
-    for name, value in measure(plots[0], vdd).items():
+    figures, problems = measure(plots[0], vdd)
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    # A figure that could not be taken is left out, so its row fails as not measured.
+    for name, reason in problems.items():
+        print(f"{name} not measured: {reason}", file=sys.stderr)
 
 
 if __name__ == "__main__":

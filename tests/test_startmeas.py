@@ -23,7 +23,8 @@ def start_waveform(first_bump, second_bump):
 
 def test_known_start(tmp_path):
     rawwriter.write(tmp_path / "start.raw", [("Transient Analysis", start_waveform(0, 0))])
-    figures = startmeas.measure(rawfile.read(tmp_path / "start.raw")[0], 1.8)
+    figures, problems = startmeas.measure(rawfile.read(tmp_path / "start.raw")[0], 1.8)
+    assert not problems
     assert figures["t_cold_us"] == pytest.approx(4.605, rel=0.01)
     assert figures["t_wake_us"] == pytest.approx(0.3 * 4.605, rel=0.02)
     assert figures["t_ready_us"] == pytest.approx(12.0, abs=0.01)
@@ -35,10 +36,21 @@ def test_known_start(tmp_path):
 @pytest.mark.parametrize("bumps", [(0.05, 0.02), (0.02, 0.05)])
 def test_peak_and_settling_with_bumps_in_either_order(tmp_path, bumps):
     rawwriter.write(tmp_path / "start.raw", [("Transient Analysis", start_waveform(*bumps))])
-    figures = startmeas.measure(rawfile.read(tmp_path / "start.raw")[0], 1.8)
+    figures, problems = startmeas.measure(rawfile.read(tmp_path / "start.raw")[0], 1.8)
+    assert not problems
     assert figures["peak_mv"] == pytest.approx(50, abs=0.5)
     leave = 0.2 * np.sqrt(np.log(bumps[1] / 0.012))
     assert figures["t_cold_us"] == pytest.approx(15 + leave, abs=0.02)
+
+
+def test_unsettled_wake_is_left_out(tmp_path):
+    waveform = start_waveform(0, 0)
+    late = waveform["time"] > 25e-6
+    waveform["v(vout)"][late] = 1.2 + 0.1 * np.sin(2e7 * waveform["time"][late])
+    rawwriter.write(tmp_path / "start.raw", [("Transient Analysis", waveform)])
+    figures, problems = startmeas.measure(rawfile.read(tmp_path / "start.raw")[0], 1.8)
+    assert "t_wake_us" in problems and "t_wake_us" not in figures
+    assert figures["t_cold_us"] == pytest.approx(4.605, rel=0.01)
 
 
 def test_no_wake_fails(tmp_path):
