@@ -15,14 +15,15 @@ ibd ibd 0 1u
 
 * controls through kit drivers
 * The code holds its trial value up to 1 us and then steps to 15 (01111), which with HALF
-* high is the zero of the DAC. EQ is high for the first 250 ns of each 1 us bit cycle.
+* high is the zero of the DAC. EQ is high for the first 250 ns of each 1 us bit cycle, and low
+* at t = 0 so that the DC trip points are taken with the first stage free.
 ven hi_s 0 {vdd}
 vt0 t0_s 0 pwl(0 {t0a} 1u {t0a} 1.002u {vh})
 vt1 t1_s 0 pwl(0 {t1a} 1u {t1a} 1.002u {vh})
 vt2 t2_s 0 pwl(0 {t2a} 1u {t2a} 1.002u {vh})
 vt3 t3_s 0 pwl(0 {t3a} 1u {t3a} 1.002u {vh})
 vt4 t4_s 0 pwl(0 {t4a} 1u {t4a} 1.002u 0)
-veq eq_s 0 pwl(0 {vh} 250n {vh} 252n 0 1u 0 1.002u {vh} 1.25u {vh} 1.252u 0)
+veq eq_s 0 pwl(0 0 1n 0 3n {vh} 250n {vh} 252n 0 1u 0 1.002u {vh} 1.25u {vh} 1.252u 0)
 vstr str_s 0 pulse(0 {vh} 0.5u 1n 1n 250n 500n)
 xben hi_s 0 0 vin vin en sky130_fd_sc_hd__buf_2
 xbcal hi_s 0 0 vin vin cal sky130_fd_sc_hd__buf_2
@@ -41,8 +42,10 @@ xlat vin 0 strobe cmp q ldo_latch
 xql q 0 0 vin vin qload sky130_fd_sc_hd__inv_1
 
 * replica latch on a slow ramp, which gives the threshold that the DC trip points use
+* 100 fF stands in for the drain and switch capacitance on CMP, which absorbs the kickback
 vramp rmps 0 pwl(0 1.0 20u 1.5)
 rramp rmps rmp 100k
+crmp rmp 0 100f
 xlref vin 0 strobe rmp qref ldo_latch
 
 * pass gate load, isolated from A1 in calibration
@@ -50,9 +53,9 @@ vout vout 0 1.2
 xmp vout gate vin vin sky130_fd_pr__pfet_01v8 w=20 nf=4 m=50 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 .control
-set vdd = $&v(vin)
 op
-set vdd = $&v(vin)[0]
+let vv = v(vin)
+set vdd = $&vv
 
 * latch threshold
 tran 2n 20u
@@ -62,8 +65,8 @@ set thr = $&thr
 echo "latch_threshold_v = $thr"
 
 * DC trip points at codes 15 and 16, so one LSB at the input is their difference
-let vlow = v(vrefs)[0] - 0.01
-let vhigh = v(vrefs)[0] + 0.01
+let vlow = v(vrefs)[0] - 0.005
+let vhigh = v(vrefs)[0] + 0.005
 set vlow = $&vlow
 set vhigh = $&vhigh
 dc vrss $vlow $vhigh 2u

@@ -26,6 +26,16 @@ xdac vin 0 ibd t0 t1 t2 t3 t4 half itp itn ldo_trimdac
 xlat vin 0 lo cmp q ldo_latch
 vlat lo 0 0
 
+* output current with the gate held at 1.2 V and the input overdriven by 50 mV each way
+vpos vpos 0 {vref + 0.05}
+vneg vneg 0 {vref - 0.05}
+vghigh ghigh 0 1.2
+vglow glow 0 1.2
+xhigh vin 0 en cal eq vpos vref vrefs ghigh chigh ib2 itp2 itn2 ldo_a1
+xlow vin 0 en cal eq vneg vref vrefs glow clow ib3 itp3 itn3 ldo_a1
+iba2 ib2 0 1u
+iba3 ib3 0 1u
+
 * pass gate load, about 1000 um of pfet_01v8 with its drain at 1.2 V
 vout vout 0 1.2
 xmp vout gate vin vin sky130_fd_pr__pfet_01v8 w=20 nf=4 m=50 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
@@ -37,5 +47,12 @@ let vdsat = abs(@m.xdut.xtail.msky130_fd_pr__pfet_01v8[vdsat])
 let margin = (vds - vdsat)*1000
 print vdsat v(xdut.tail) v(itp) v(itn) v(cmp)
 echo "tail_margin_mv = $&margin"
+* M6 sinks the gate's current on top of I6
+let i6 = abs(i(vghigh))*1e6
+let isink = abs(i(vglow))*1e6 + i6
+let ratio = isink/i6
+echo "i6_ua = $&i6"
+echo "sink_limit_ua = $&isink"
+echo "sink_ratio = $&ratio"
 .endc
 .end

@@ -54,7 +54,7 @@ set vtrip = $&vtrip
 * small signal at the trip point
 alter vfbs dc = $vtrip
 op
-let ia1 = -i(vma)*1e6
+let ia1 = abs(i(vma))*1e6
 let gm6 = @m.xdut.xm6.msky130_fd_pr__nfet_01v8[gm]*1e6
 let i6 = @m.xdut.xmi6.msky130_fd_pr__pfet_01v8[id]*1e6
 let i6 = abs(i6)
@@ -63,14 +63,16 @@ echo "a1_idd_ua = $&ia1"
 echo "gm1_us = $&gm1"
 echo "gm6_us = $&gm6"
 echo "i6_ua = $&i6"
-print v(gate) v(itp) v(itn) @m.xdut.xm1a.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xdut.xm4a.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xm6.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xmi6.msky130_fd_pr__pfet_01v8[gds] @m.xdut.xml.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xml.msky130_fd_pr__nfet_01v8[vds]
+print v(gate) v(itp) v(itn)
 ac dec 20 1 1g
 let gain = vdb(gate) - vdb(vfb)
 meas ac a1_gain_db find gain at=1
 let g1 = vdb(itp) - vdb(vfb)
-meas ac g1_db find g1 at=1
-meas ac a1_ugf_khz when gain=0 fall=1
-let ugf = a1_ugf_khz/1000
+meas ac stage1_db find g1 at=1
+meas ac gain_100k_db find gain at=100k
+meas ac gain_1meg_db find gain at=1meg
+meas ac ugf_hz when gain=0 fall=1
+let ugf = ugf_hz/1000
 echo "a1_ugf_khz = $&ugf"
 .endc
 .end

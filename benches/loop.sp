@@ -1,5 +1,5 @@
 * loop: loop gain at {iload}, broken at the pass gate by double injection
-.param iload=1m code=16
+.param iload=1m code=16 a1on=1 a2on=1
 
 vsup vsrc 0 {vdd}
 rsup vsrc vin 0.5
@@ -20,12 +20,18 @@ xb4 t4i 0 0 vin vin t4 sky130_fd_sc_hd__buf_2
 xbhi vin 0 0 vin vin hi sky130_fd_sc_hd__buf_2
 xblo 0 0 0 vin vin lo sky130_fd_sc_hd__buf_2
 
+* path selection for the review runs: a1on=0 isolates A1's output, a2on=0 disables A2
+va2on a2oni 0 {vdd*a2on}
+va1off a1offi 0 {vdd*(1 - a1on)}
+xba2 a2oni 0 0 vin vin a2en sky130_fd_sc_hd__buf_2
+xba1 a1offi 0 0 vin vin a1off sky130_fd_sc_hd__buf_2
+
 * the core's blocks, with A1 and A2 on node a and the pass gate on node b
 xbias vin 0 hi iba1 iba2 ibdac ldo_bias
-xa1 vin 0 hi lo lo vfb vref vrs a cmp iba1 itp itn ldo_a1
+xa1 vin 0 hi a1off lo vfb vref vrs a cmp iba1 itp itn ldo_a1
 xdac vin 0 ibdac t0 t1 t2 t3 t4 lo itp itn ldo_trimdac
 xlat vin 0 lo cmp q ldo_latch
-xa2 vin 0 hi vout vfilt a iba2 ldo_a2
+xa2 vin 0 a2en vout vfilt a iba2 ldo_a2
 xfilt vin 0 hi lo vout vfilt ldo_filter
 xss vin 0 hi hi vref vrs ldo_softstart
 xpass vin 0 hi lo lo b vout vfb ldo_pass
@@ -38,15 +44,15 @@ iinj 0 a dc 0 ac 0
 rload vout 0 {1.2/iload}
 
 .control
-save v(a) v(b) i(vinj) v(vout)
+save v(a) v(b) i(vinj) v(vout) v(vfb)
 op
 print v(vout) v(a)
 ac dec 40 10 1g
-write loop.raw v(a) v(b) i(vinj)
+write loop.raw v(a) v(b) i(vinj) v(vfb)
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 40 10 1g
 set appendwrite
-write loop.raw v(a) v(b) i(vinj)
+write loop.raw v(a) v(b) i(vinj) v(vfb)
 .endc
 .end

@@ -47,8 +47,18 @@ def measure(plots):
     tv = -voltage["v(a)"] / voltage["v(b)"]
     load = -current["i(vinj)"]
     ti = (1 - load) / load
-    pm, ugf, gm = margins(frequency, loop_gain(tv, ti))
-    return {"pm_deg": pm, "ugf_mhz": ugf * 1e-6, "gm_db": min(gm, 999.0)}
+    gain = loop_gain(tv, ti)
+    pm, ugf, gm = margins(frequency, gain)
+    # A1 with A2 and the pass gate on its output: gate over feedback at the lowest frequency,
+    # where the filter keeps A2's input at zero
+    a1_gain = np.abs(voltage["v(a)"][0] / voltage["v(vfb)"][0])
+    return {
+        "pm_deg": pm,
+        "ugf_mhz": ugf * 1e-6,
+        "gm_db": min(gm, 999.0),
+        "t_dc_db": 20 * np.log10(np.abs(gain[0])),
+        "a1_gain_db": 20 * np.log10(a1_gain),
+    }
 
 
 def main():

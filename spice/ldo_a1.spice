@@ -61,6 +61,11 @@ xmnl nl nl VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=
 xcc CMP mc sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xsc mc calb ITP VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Cc is shorted in calibration. A floating plate follows CMP's rail-to-rail swing below VSS
+* and turns the open switch on, which leaks the last trial's charge into ITP.
+xccn mc CAL CMP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xccp mc calb CMP VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * output isolation, open in calibration and power-down
 xson CMP con GATE VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xsop CMP conb GATE VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6

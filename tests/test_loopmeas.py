@@ -27,9 +27,10 @@ def probe_plots(a0, poles, source, load_r, load_c):
     va = -tv * vb
     node = 1 / (1 / load + (1 + gain) / source)
     return [
-        ("AC Analysis", {"frequency": FREQUENCY + 0j, "v(a)": va, "v(b)": vb, "i(vinj)": -vb / load}),
+        ("AC Analysis", {"frequency": FREQUENCY + 0j, "v(a)": va, "v(b)": vb, "i(vinj)": -vb / load,
+                         "v(vfb)": va / (2 * gain)}),
         ("AC Analysis", {"frequency": FREQUENCY + 0j, "v(a)": node, "v(b)": node,
-                         "i(vinj)": -node / load}),
+                         "i(vinj)": -node / load, "v(vfb)": node / (2 * gain)}),
     ]
 
 
@@ -54,6 +55,9 @@ def test_known_loop(tmp_path, poles):
         pm -= 360
     assert figures["pm_deg"] == pytest.approx(pm, abs=0.5)
     assert figures["ugf_mhz"] == pytest.approx(ugf * 1e-6, rel=0.02)
+    lowest = abs(forward(np.array([2j * np.pi * FREQUENCY[0]]), 1000, poles)[0])
+    assert figures["a1_gain_db"] == pytest.approx(20 * np.log10(2 * lowest), abs=0.01)
+    assert figures["t_dc_db"] == pytest.approx(20 * np.log10(lowest * 10 / 15), abs=0.05)
 
 
 def test_gain_margin_of_three_poles(tmp_path):
