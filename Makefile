@@ -5,7 +5,7 @@ RTL := rtl/ldo_ctrl.sv
 COSIM_TOP := rtl/ldo_ctrl_cosim.sv
 COSIM_LIB := $(BUILD)/cosim/ldo_ctrl_cosim.so
 
-.PHONY: all cosim logic-tb logic-reset synth-check sim test review clean
+.PHONY: all cosim logic-tb logic-reset logic-powerup synth-check sim test review clean
 
 all: cosim
 
@@ -34,6 +34,12 @@ logic-reset:
 	iverilog -g2012 -o $(BUILD)/logic/ldo_ctrl_reset_tb.vvp tests/ldo_ctrl_reset_tb.sv $(RTL)
 	vvp -n $(BUILD)/logic/ldo_ctrl_reset_tb.vvp
 
+# Icarus power-up test: random flop states under RST_N low
+logic-powerup:
+	mkdir -p $(BUILD)/logic
+	iverilog -g2012 -o $(BUILD)/logic/ldo_ctrl_powerup_tb.vvp tests/ldo_ctrl_powerup_tb.sv $(RTL)
+	vvp -n $(BUILD)/logic/ldo_ctrl_powerup_tb.vvp
+
 synth-check:
 	mkdir -p $(BUILD)/synth
 	yosys -q -p "read_slang $(RTL); synth -top ldo_ctrl; check -assert; tee -o $(BUILD)/synth/ldo_ctrl_stat.txt stat"
@@ -47,6 +53,7 @@ sim: cosim
 test: cosim
 	python3 -m pytest -q tests
 	$(MAKE) -s logic-tb
+	$(MAKE) -s logic-powerup
 	signoff run signoff/birate-ldo.toml
 
 clean:
