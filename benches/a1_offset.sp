@@ -44,7 +44,7 @@ set vlow = $&vlow
 set vhigh = $&vhigh
 
 * offset, VFB - VRS where the gate crosses VIN - 0.6 V
-dc vfbs $vlow $vhigh 4u
+dc vfbs $vlow $vhigh 20u
 meas dc vtrip find v(vfb) when v(gate)=$target cross=1
 meas dc vneg find v(vrs) when v(gate)=$target cross=1
 let vos = (vtrip - vneg)*1000

@@ -47,7 +47,7 @@ set vhigh = $&vhigh
 set vhi = $&v(vin)
 
 * trip at code 0, VRS where CMP crosses mid-rail
-dc vrss $vlow $vhigh 4u
+dc vrss $vlow $vhigh 20u
 meas dc trip0 find v(vrs) when v(cmp)=$vhalf cross=1
 set trip0 = $&trip0
 
@@ -57,7 +57,7 @@ alter vt1 = $vhi
 alter vt2 = $vhi
 alter vt3 = $vhi
 alter vt4 = $vhi
-dc vrss $vlow $vhigh 4u
+dc vrss $vlow $vhigh 20u
 meas dc trip31 find v(vrs) when v(cmp)=$vhalf cross=1
 
 * a larger code lowers CMP, so code 31 trips at a lower VRS
