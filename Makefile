@@ -56,5 +56,25 @@ test: cosim
 	$(MAKE) -s logic-powerup
 	signoff run signoff/birate-ldo.toml
 
+# Runs of the design-review table (doc/design_review.rst), logs in build/review
+SIM := signoff sim signoff/birate-ldo.toml
+TT := --corner tt_27C_1v80
+review: cosim logic-tb logic-powerup
+	mkdir -p $(BUILD)/review
+	for load in 1e-4 1e-3 1e-2; do \
+		$(SIM) loop $(TT) --at iload=$$load; \
+		$(SIM) loop $(TT) --at iload=$$load --at a2on=0; \
+		$(SIM) loop $(TT) --at iload=$$load --at a1on=0 || true; \
+	done 2>&1 | tee $(BUILD)/review/loop.log
+	$(SIM) loadstep $(TT) 2>&1 | tee $(BUILD)/review/loadstep.log
+	$(SIM) start $(TT) 2>&1 | tee $(BUILD)/review/start.log
+	$(SIM) a1_headroom $(TT) 2>&1 | tee $(BUILD)/review/a1_headroom.log
+	$(SIM) a1_trim --corner ss_n40C_1v62 2>&1 | tee $(BUILD)/review/a1_trim.log
+	$(SIM) a1_cmp $(TT) 2>&1 | tee $(BUILD)/review/a1_cmp.log
+	$(SIM) a2_dc $(TT) 2>&1 | tee $(BUILD)/review/a2_dc.log
+	$(SIM) pass_dc --corner ss_n40C_1v62 2>&1 | tee $(BUILD)/review/pass_dc.log
+	$(SIM) pass_dc --corner ss_n40C_1v62 --at temp=105 2>&1 | tee -a $(BUILD)/review/pass_dc.log
+	$(SIM) function $(TT) 2>&1 | tee $(BUILD)/review/function.log
+
 clean:
 	rm -rf $(BUILD)

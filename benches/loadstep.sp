@@ -15,17 +15,23 @@ rload vout 0 2.4k
 iload vout 0 pwl(0 0 20u 0 21u 9.5m 40u 9.5m 41u 0)
 
 .control
-save v(vout) v(xdut.gate) v(xdut.vfilt) i(vsup)
+save v(vout) v(xdut.xcore.gate) v(xdut.xcore.vfilt) i(vsup)
 tran 5n 60u
 meas tran vpre avg v(vout) from=18u to=20u
 meas tran vmin min v(vout) from=20u to=40u
 meas tran vmax max v(vout) from=40u to=60u
 meas tran vend avg v(vout) from=58u to=60u
+meas tran gate_pre avg v(xdut.xcore.gate) from=18u to=20u
+meas tran gate_min min v(xdut.xcore.gate) from=20u to=40u
+meas tran gate_max max v(xdut.xcore.gate) from=40u to=60u
 let undershoot = (vpre - vmin)*1e3
 let overshoot = (vmax - vpre)*1e3
 echo "undershoot_mv = $&undershoot"
 echo "overshoot_mv = $&overshoot"
 echo "vout_pre_v = $&vpre"
 echo "vout_end_v = $&vend"
+echo "gate_pre_v = $&gate_pre"
+echo "gate_min_v = $&gate_min"
+echo "gate_max_v = $&gate_max"
 .endc
 .end
