@@ -71,3 +71,55 @@ EQ glitch at the deciding edge
 EQ as the trial phase ANDed with CLK glitches at the edge that ends the trial cycle, which is the
 moment the latch decides. A falling-edge copy of the phase now blanks that edge. This was found by
 reading the logic, since d_cosim's zero-delay evaluation cannot show it.
+
+A1 DC gain short of 80 dB
+-------------------------
+
+The first A1 gave 74.7 dB, with 31.8 dB from the first stage, because the lvt pair at l=1.33 has
+an output conductance of 0.42 uS a device. The pair went to w=30 l=2.67, the mirror to l=3 and the
+I6 units to l=4. A1 alone then gives 83.3 dB (a1_offset, tt_27C_1v80), and the tail margin at
+ss_n40C_1v62 drops to a still-positive 223 mV. With A2 and the pass gate on its output, the loop
+bench reads 79 dB, 1 dB short of the plan.
+
+Second stage tripping away from balance
+---------------------------------------
+
+M6 at l=1 did not replicate the l=3 mirror, so the second stage tripped with ITP 44 mV away from
+ITN and EQ would have released the comparator far from its trip point. The mirror W/L is now 2 and
+M6 is w=32, which puts the trip 3 uV from balance.
+
+Comparator memory through the switched-out Miller capacitor
+-----------------------------------------------------------
+
+With Cc switched out for calibration, its floating plate followed CMP's rail-to-rail swing below
+VSS and turned the open nfet switch on, so the last trial's charge leaked into ITP. A transmission
+gate now shorts Cc while CAL is high. About 0.1 LSB of memory remains at a 0.5 us read (a1_cmp,
+tt_27C_1v80), which is listed.
+
+Bench traps in the A1 benches
+-----------------------------
+
+The a1_cmp deck first took its DC trip points with EQ high, since its EQ source started high, and
+read 2.4 mV off. EQ now rises at 3 ns. A replica latch driven through 100 kOhm with no capacitance
+never tripped, because its kickback held the input down. It now has 100 fF on its input, standing
+for the drain and switch capacitance on CMP. Values made with ``let`` are lost when a new plot
+starts, so benches carry them with ``set x = $&x``.
+
+Wake oscillating at 10 mA
+-------------------------
+
+In the start bench at tt_27C_1v80 and 10 mA, VOUT rises to 1.6 V about 2 us into the wake, the
+PRESET pulse then copies that level into VFILT, and VOUT keeps swinging between 1.0 and 1.6 V.
+During the wake A1 sees VREF at once while VFB is near zero, so its 20 pF integrator winds up,
+and A2's source current (36 uA at 200 mV) cannot overcome A1's 51 uA sink limit. Two quick
+changes were tried on a copy: a sink limit of about 22 uA, and the limiter with two A2 output
+units a side. Both made the cold start oscillate too, so neither went in. The wake is listed.
+
+Limit cycle at no load
+----------------------
+
+With no external load the divider's 2.5 uA is the only load, the output pole falls to about
+1 kHz, and the loop bench gives 11 degrees (tt_27C_1v80, iload 0.1 uA). At READY the bleed's
+release is a 0.9 mA load drop, VOUT overshoots by about 160 mV, and the loop then runs a slow
+limit cycle of about 1.14 to 1.36 V, because the 2.5 uA divider alone discharges 200 pF at
+12.5 mV/us. The quiescent bench reads its current through this cycle. It is listed.

@@ -107,7 +107,7 @@ First reading
      - medium
      - HALF adds half an LSB during the search, EQ equalises A1's first stage for half of each
        settling cycle, and the Miller capacitor is shorted during calibration.
-     - ``a1_cmp``, tt_27C_1v80: RESULT_A1CMP
+     - ``a1_cmp``, tt_27C_1v80: after a -8 LSB trial, +0.05 LSB is read wrong at 0.5 and 1 us, +0.1 LSB wrong at 0.5 us and right at 1 us, +0.25 LSB right at both. After a +8 LSB trial, -0.05 LSB is wrong at both, -0.1 and -0.25 LSB right. cmp_ok = 0
      - open, listed
    * - F11
      - The pass device sized at its dropout edge falls into triode at ss, -40 C, 1.62 V.
