@@ -22,23 +22,14 @@ $(COSIM_LIB): $(RTL) $(COSIM_TOP)
 		$(abspath $(RTL)) ldo_ctrl_cosim.v
 	test -f $@
 
-# Icarus testbench, including the reset test
-logic-tb:
+# Icarus testbenches: sequences, reset test (prints unknown_outputs) and power-up with random states
+logic-tb: TB = ldo_ctrl_tb
+logic-reset: TB = ldo_ctrl_reset_tb
+logic-powerup: TB = ldo_ctrl_powerup_tb
+logic-tb logic-reset logic-powerup:
 	mkdir -p $(BUILD)/logic
-	iverilog -g2012 -o $(BUILD)/logic/ldo_ctrl_tb.vvp tests/ldo_ctrl_tb.sv $(RTL)
-	vvp -n $(BUILD)/logic/ldo_ctrl_tb.vvp
-
-# Icarus reset test: prints unknown_outputs
-logic-reset:
-	mkdir -p $(BUILD)/logic
-	iverilog -g2012 -o $(BUILD)/logic/ldo_ctrl_reset_tb.vvp tests/ldo_ctrl_reset_tb.sv $(RTL)
-	vvp -n $(BUILD)/logic/ldo_ctrl_reset_tb.vvp
-
-# Icarus power-up test: random flop states under RST_N low
-logic-powerup:
-	mkdir -p $(BUILD)/logic
-	iverilog -g2012 -o $(BUILD)/logic/ldo_ctrl_powerup_tb.vvp tests/ldo_ctrl_powerup_tb.sv $(RTL)
-	vvp -n $(BUILD)/logic/ldo_ctrl_powerup_tb.vvp
+	iverilog -g2012 -o $(BUILD)/logic/$(TB).vvp tests/$(TB).sv $(RTL)
+	vvp -n $(BUILD)/logic/$(TB).vvp
 
 synth-check:
 	mkdir -p $(BUILD)/synth
@@ -54,6 +45,7 @@ test: cosim
 	python3 -m pytest -q tests
 	$(MAKE) -s logic-tb
 	$(MAKE) -s logic-powerup
+	$(MAKE) -s synth-check
 	signoff run signoff/birate-ldo.toml
 
 # Runs of the design-review table (doc/design_review.rst), logs in build/review
