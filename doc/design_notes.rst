@@ -44,6 +44,29 @@ and 10 mA. The price is A2's large-signal current, down to about 5 uA at 50 mV, 
 undershoots by hundreds of millivolts. The load-step limit needs the expansive A2 and
 load-tracking I6 of the architecture, which this cut does not have yet.
 
+Load step oscillating during the ramp
+-------------------------------------
+
+The 590 mV undershoot of the loadstep bench at tt_27C_1v80 is not a slow droop. VOUT rings at
+about 20 MHz with up to 0.4 V of swing from the first 100 ns of the 0.5 to 10 mA ramp, and the
+ringing dies out only once the load is flat at 10 mA. The loop bench shows 62 degrees at 2 mA but
+only 7 to 10 dB of gain margin from 2 to 6 mA, and A2's gain grows 2.5 to 3 times at 40 mV of
+error, so a large error closes a loop with no margin left.
+
+We tried adding comparator boosts to A2. Each boost compares a copy of one output current
+against a threshold from IB and switches a large device onto the gate past about 25 mV of error.
+A comparator that watched only its own side latched the core at VOUT = VIN at the operating
+point, because A2's branch currents rise together when its inputs sit near VIN. Weighing each
+copy against twice the opposite copy fixed that. The boosts add no small-signal gm and cost the
+loop bench only a few degrees, but the load step became a relay oscillation between the two
+boosts with 0.9 to 1.2 V of undershoot. Boosts of about 10 to 50 uA a side, and a sink boost
+alone, all did the same.
+
+Doubling I6 and the sink limit, with weak boosts still in, gave 433 mV and 182 mV and kept
+ringing at 10 mA. The gate is driven by a current into its capacitance on top of an integrating
+output, so any large-signal gain that does not also lower the gate's resistance makes the loop
+less stable. None of these changes went in.
+
 Logic names that collide with keywords
 --------------------------------------
 
