@@ -46,7 +46,9 @@ First reading
        A2 has one output unit a side, about 5 uA at 50 mV and 92 uA at 200 mV, because fourteen
        units made the loop oscillate.
      - ``loadstep``, tt_27C_1v80: undershoot 592 mV, overshoot 105 mV, gate from 1.105 V down to
-       0.665 V.
+       0.665 V. Waveforms of the same run show VOUT ringing near 20 MHz through the ramp, and
+       ``loop`` at 2, 4 and 6 mA gives 62, 53 and 54 degrees but only 10.4, 7.8 and 7.2 dB of gain
+       margin.
      - open, listed
    * - F4
      - A low-impedance A2 holds the gate and removes A1's gain.
