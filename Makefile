@@ -53,7 +53,7 @@ SIM := signoff sim signoff/birate-ldo.toml
 TT := --corner tt_27C_1v80
 review: cosim logic-tb logic-powerup
 	mkdir -p $(BUILD)/review
-	for load in 1e-4 1e-3 1e-2; do \
+	for load in 1e-4 1e-3 2e-3 4e-3 6e-3 1e-2; do \
 		$(SIM) loop $(TT) --at iload=$$load; \
 		$(SIM) loop $(TT) --at iload=$$load --at a2on=0; \
 		$(SIM) loop $(TT) --at iload=$$load --at a1on=0 || true; \
