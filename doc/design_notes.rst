@@ -72,10 +72,10 @@ A weaker A2 against the slow corner
 
 Halving A2's output devices (w=0.5) on a copy removed the ringing and brought the undershoot at
 tt_27C_1v80 from 592 to 276 mV (overshoot 126 mV), with 12 to 20 dB of gain margin and A1's gain
-above 80 dB. It also cut the phase margin at 0.1 mA to 45.0 degrees at typical, and a 25 pF
-Miller capacitor that restored 52 degrees there gave 37 degrees at ss_n40C_1v62 and 1 mA, where
-the present circuit has 45.4. Output devices of w=0.75 gave 332 mV and 41.6 degrees at the same
-slow point. The phase-margin row holds at every corner only with the present A2, so it stays,
+above 80 dB. It also cut the phase margin at 0.1 mA to 45.0 degrees at typical. A 25 pF Miller
+capacitor restored 52 degrees there, but gave 332 mV of undershoot and 37 degrees at
+ss_n40C_1v62 and 1 mA, where the present circuit has 45.4. Output devices of w=0.75 with 20 pF
+gave 41.6 degrees at the same slow point (its load step was not run). The phase-margin row holds at every corner only with the present A2, so it stays,
 and the trade between light-load margin at ss and the load step is left for the corner work.
 
 Logic names that collide with keywords
