@@ -5,7 +5,7 @@ vref vrefs 0 {vref}
 rref vrefs vref 1k
 rfb vrefs vfb 1k
 rrs vrefs vrs 1k
-iba ib 0 1u
+iba ib 0 8u
 ibd ibd 0 1u
 
 * controls through kit drivers: EN high, CAL and EQ low, code 16
@@ -33,8 +33,8 @@ vghigh ghigh 0 1.2
 vglow glow 0 1.2
 xhigh vin 0 en cal eq vpos vref vrefs ghigh chigh ib2 itp2 itn2 ldo_a1
 xlow vin 0 en cal eq vneg vref vrefs glow clow ib3 itp3 itn3 ldo_a1
-iba2 ib2 0 1u
-iba3 ib3 0 1u
+iba2 ib2 0 8u
+iba3 ib3 0 8u
 
 * pass gate load, about 1000 um of pfet_01v8 with its drain at 1.2 V
 vout vout 0 1.2

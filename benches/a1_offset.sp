@@ -8,7 +8,7 @@ rref vrefs vref 1k
 rrs vrefs vrs 1k
 vfbs vfbs 0 {vref} ac 1
 rfb vfbs vfb 1k
-iba ib 0 1u
+iba ib 0 8u
 ibd ibd 0 1u
 
 * controls through kit drivers: EN high, CAL and EQ low

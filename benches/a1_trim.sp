@@ -6,7 +6,7 @@ rref vrefs vref 1k
 rfb vrefs vfb 1k
 vrss vrss 0 {vref}
 rrs vrss vrs 1k
-iba ib 0 1u
+iba ib 0 8u
 ibd ibd 0 1u
 
 * controls through kit drivers: EN, CAL and HALF high, EQ low

@@ -157,3 +157,25 @@ With no external load the divider's 2.5 uA is the only load, the output pole fal
 release is a 0.9 mA load drop, VOUT overshoots by about 160 mV, and the loop then runs a slow
 limit cycle of about 1.14 to 1.36 V, because the 2.5 uA divider alone discharges 200 pF at
 12.5 mV/us. The quiescent bench reads its current through this cycle. It is listed.
+
+Warm wake oscillating with A1 unbiased
+--------------------------------------
+
+At tt_27C_1v80 the start bench's warm wake rang at 7 to 15 MHz between about 0.6 and 1.6 V at
+10 mA, and t_wake_us was not measured. At 0.1 mA the same ringing ended with VFILT at 1.79 V, and
+the 5 us that the bench reported was the time to settle near 1.68 V. Waveforms of A1's bias line
+showed the cause. IB is held at VIN in power-down and carries the gates of 34 mirror devices, and
+the 1 uA from ldo_bias took about 2 us to bring it down, so A1's tail, I6 and sink limiter were off
+for the first 2 us of the wake. A2 starts within 0.1 us and sees VOUT near 0 V against the held
+VFILT. With no Miller loop on the gate, A2's path is a double integrator (gate, then output
+capacitance) and it rings. By the time A1's bias arrived, the PRESET pulse had copied the ringing
+level into VFILT, and A2 then held VOUT near that level. Holding PRESET through the wake stopped
+the ringing but left VOUT near 0.6 V for 2 us, which confirmed that A1 was the missing half.
+
+ldo_bias now gives A1 8 uA into an eight-unit diode, and IB settles within 0.5 us. The
+unit current is unchanged, and the A1 block benches feed 8 uA. This costs 7 uA of quiescent
+current.
+
+With A1 biased, the wake at 0.1 mA still spent over 1 us recovering from the bleed's release at
+READY, which lifted VOUT by about 120 mV. The bleed is now on in the cold start only. The wake
+runs with A2 connected and PRESET off, which is the regulated state that the loop bench checks.

@@ -79,10 +79,14 @@ First reading
      - A 2 us warm wake is out of reach with A1 alone.
      - high
      - The filter is isolated in power-down so VFILT holds, and A2 drives the wake toward it.
-     - ``start``, tt_27C_1v80: wake 5.0 us at 0.1 mA. At 10 mA VOUT overshoots to 1.6 V, the
-       PRESET pulse copies that level into VFILT, and VOUT keeps oscillating, so t_wake_us is not
-       measured.
-     - open, listed
+       A1's bias line now gets 8 uA so that A1 is biased within 0.5 us of EN. The bleed, which
+       the plan keeps on through the wake, is on in the cold start only, because its release at
+       READY lifted VOUT by about 120 mV at 0.1 mA.
+     - ``start``, tt_27C_1v80: wake 2.60 us at 0.1 mA and 1.94 us at 10 mA. Before the bias
+       change the wake rang at 7 to 15 MHz and settled near 1.68 V (0.1 mA) or not at all (10 mA).
+       At EN the gate step reaches M6 through the Miller capacitor before I6 is up, VOUT
+       overshoots to about 1.8 V at 0.1 mA, and only the load discharges it.
+     - open at 0.1 mA, listed
    * - F8
      - A stopped clock after READY leaves the sequencer untimed, and a supply ramp with random
        flop states can set a false valid flag.

@@ -200,7 +200,9 @@ module ldo_ctrl #(
     assign preset = enabled & (cold_phase | soft_preset | state == WAKE_PRESET);
     assign ssen   = enabled & (soft_phase | wake_phase | release_phase);
     assign ssbyp  = enabled & (cold_phase | wake_phase | release_phase);
-    assign bleed  = enabled & (cold_phase | soft_phase | wake_phase);
+    // The bleed stays off at a warm wake, where A2 is connected and the loop is the regulated one.
+    // Releasing it at READY lifted VOUT by about 120 mV at 0.1 mA, which took over 1 us to recover.
+    assign bleed  = enabled & (cold_phase | soft_phase);
     assign ready  = en & ready_flag;
 
 endmodule

@@ -10,7 +10,8 @@ xinvcon con VSS VSS VIN VIN conb sky130_fd_sc_hd__inv_1
 
 * bias mirror, 1 uA per unit
 * w/l = 2 keeps the tail's VDS,sat near 0.1 V at ss and -40 C
-xmpb IB IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* The diode is eight units at 8 uA, so IB settles within 0.5 us of a wake
+xmpb IB IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 m=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmpoff IB EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtail tail IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmi6 CMP IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 m=15 ad=2.32 as=2.32 pd=16.6 ps=16.6

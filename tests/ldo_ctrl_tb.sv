@@ -143,7 +143,7 @@ module ldo_ctrl_tb;
         check(trim == kept, "code lost in power-down");
         #1000 en = 1'b1;
         clear_counters();
-        #10 check(!hold && a2en && bleed && ssen && ssbyp && !cal && !ready, "warm wake outputs with CLK stopped");
+        #10 check(!hold && a2en && !bleed && ssen && ssbyp && !cal && !ready, "warm wake outputs with CLK stopped");
         wait_ready(cycles);
         check(strobes == 0, "search ran at a warm wake");
         check(trim == kept, "code changed at a warm wake");
