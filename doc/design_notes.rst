@@ -139,15 +139,13 @@ never tripped, because its kickback held the input down. It now has 100 fF on it
 for the drain and switch capacitance on CMP. Values made with ``let`` are lost when a new plot
 starts, so benches carry them with ``set x = $&x``.
 
-Wake oscillating at 10 mA
--------------------------
+First guesses at the wake oscillation
+-------------------------------------
 
-In the start bench at tt_27C_1v80 and 10 mA, VOUT rises to 1.6 V about 2 us into the wake, the
-PRESET pulse then copies that level into VFILT, and VOUT keeps swinging between 1.0 and 1.6 V.
-During the wake A1 sees VREF at once while VFB is near zero, so its 20 pF integrator winds up,
-and A2's source current (36 uA at 200 mV) cannot overcome A1's 51 uA sink limit. Two quick
-changes were tried on a copy: a sink limit of about 22 uA, and the limiter with two A2 output
-units a side. Both made the cold start oscillate too, so neither went in. The wake is listed.
+Before the cause below was found, the wake's ringing at 10 mA was taken for A1 winding up while
+VFB sat near zero, with A2's source current (36 uA at 200 mV) too weak against A1's 51 uA sink
+limit. Two changes were tried on a copy: a sink limit of about 22 uA, and that limit with two A2
+output units a side. Both made the cold start oscillate too, so neither went in.
 
 Limit cycle at no load
 ----------------------
