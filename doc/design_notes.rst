@@ -68,7 +68,7 @@ output, so any large-signal gain that does not also lower the gate's resistance 
 less stable. None of these changes went in.
 
 A weaker A2 against the slow corner
-----------------------------------
+-----------------------------------
 
 Halving A2's output devices (w=0.5) on a copy removed the ringing and brought the undershoot at
 tt_27C_1v80 from 592 to 276 mV (overshoot 126 mV), with 12 to 20 dB of gain margin and A1's gain
