@@ -24,7 +24,7 @@ rload vout 0 {1.2/iload}
 
 .control
 save v(vout) v(en) v(ready) i(vsup)
-tran 5n 32u
+tran 5n 40u
 write start.raw v(vout) v(en) v(ready) i(vsup)
 .endc
 .end

@@ -2,14 +2,14 @@
 //
 // A cold start (code not valid) settles A1 in calibration, then runs a successive-approximation
 // search from the MSB at two clock cycles a bit, and follows it with the soft enable. A warm wake
-// (code valid and settled) skips both and only realigns the filter with PRESET before READY.
+// (code valid) skips the search and runs the same soft enable, with PRESET on, so it never relies
+// on the VFILT held through power-down, which leaks toward 0.25 V at 105 C.
 // EN low clears the sequencer and READY at once and keeps the code, and the release of that clear
 // is synchronised to CLK, so a stopped clock can never leave a half-run sequence behind.
 
 module ldo_ctrl #(
     parameter int SETTLE_CYCLES = 3,
-    parameter int SOFT_CYCLES   = 8,
-    parameter int WAKE_CYCLES   = 2
+    parameter int SOFT_CYCLES   = 5    // 2.5 us at 2 MHz: five of the soft start's 0.5 us time constants
 ) (
     input  logic       clk,
     input  logic       en,
@@ -36,15 +36,10 @@ module ldo_ctrl #(
         SOFT,
         SOFT_PRESET_OFF,
         SOFT_BLEED_OFF,
-        WAKE,
-        WAKE_PRESET,
-        WAKE_RELEASE,
         DONE
     } state_t;
 
-    localparam int LONGEST = SOFT_CYCLES > SETTLE_CYCLES ?
-                             (SOFT_CYCLES > WAKE_CYCLES ? SOFT_CYCLES : WAKE_CYCLES) :
-                             (SETTLE_CYCLES > WAKE_CYCLES ? SETTLE_CYCLES : WAKE_CYCLES);
+    localparam int LONGEST = SOFT_CYCLES > SETTLE_CYCLES ? SOFT_CYCLES : SETTLE_CYCLES;
     localparam int COUNT_BITS = $clog2(LONGEST + 1);
 
     state_t               state;
@@ -52,7 +47,6 @@ module ldo_ctrl #(
     logic [2:0]           bit_index;
     logic [4:0]           code;
     logic                 valid;
-    logic                 settled;
     logic                 ready_flag;
     logic                 trial_phase;
     logic                 trial_phase_late;
@@ -73,14 +67,13 @@ module ldo_ctrl #(
 
     assign running = run_sync[1];
 
-    // Trim code and flags
+    // Trim code and its valid flag
     // These survive power-down and are cleared only by RST_N. Its release needs no synchroniser,
     // because the sequencer sits in IDLE under reset and these flops then load their reset values.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            code    <= '0;
-            valid   <= 1'b0;
-            settled <= 1'b0;
+            code  <= '0;
+            valid <= 1'b0;
         end else begin
             case (state)
                 IDLE:
@@ -93,8 +86,6 @@ module ldo_ctrl #(
                         if (bit_index != 3'd0) code[bit_index - 3'd1] <= 1'b1;
                         else                   valid <= 1'b1;
                     end
-                SOFT_BLEED_OFF, WAKE_RELEASE:
-                    settled <= 1'b1;
                 default: ;
             endcase
         end
@@ -115,9 +106,8 @@ module ldo_ctrl #(
             case (state)
                 IDLE: begin
                     count <= '0;
-                    if (!valid)        state <= SETTLE;
-                    else if (!settled) state <= SOFT;
-                    else               state <= WAKE;
+                    if (valid) state <= SOFT;
+                    else       state <= SETTLE;
                 end
 
                 SETTLE:
@@ -153,17 +143,6 @@ module ldo_ctrl #(
                     ready_flag <= 1'b1;
                 end
 
-                WAKE:
-                    if (count == COUNT_BITS'(WAKE_CYCLES - 1)) state <= WAKE_PRESET;
-
-                WAKE_PRESET:
-                    state <= WAKE_RELEASE;
-
-                WAKE_RELEASE: begin
-                    state      <= DONE;
-                    ready_flag <= 1'b1;
-                end
-
                 default:
                     count <= count;
             endcase
@@ -182,13 +161,12 @@ module ldo_ctrl #(
     // Output decode
     // In IDLE the outputs already take the values of the sequence that EN will start, so they act
     // while the synchroniser releases, or with the clock stopped.
-    logic cold_phase, soft_phase, soft_preset, wake_phase, release_phase;
+    logic cold_phase, soft_phase, soft_preset, release_phase;
 
     assign cold_phase    = state == SETTLE || state == SEARCH || (state == IDLE && !valid);
-    assign soft_preset   = state == SOFT || (state == IDLE && valid && !settled);
+    assign soft_preset   = state == SOFT || (state == IDLE && valid);
     assign soft_phase    = soft_preset || state == SOFT_PRESET_OFF;
-    assign wake_phase    = state == WAKE || state == WAKE_PRESET || (state == IDLE && valid && settled);
-    assign release_phase = state == SOFT_BLEED_OFF || state == WAKE_RELEASE || state == DONE;
+    assign release_phase = state == SOFT_BLEED_OFF || state == DONE;
 
     assign trim   = code;
     assign hold   = ~(en & valid & rst_n);
@@ -196,12 +174,10 @@ module ldo_ctrl #(
     assign cal    = enabled & cold_phase;
     assign eq     = enabled & trial_phase & ~trial_phase_late & clk;
     assign strobe = enabled & strobe_flag;
-    assign a2en   = enabled & (soft_phase | wake_phase | release_phase);
-    assign preset = enabled & (cold_phase | soft_preset | state == WAKE_PRESET);
-    assign ssen   = enabled & (soft_phase | wake_phase | release_phase);
-    assign ssbyp  = enabled & (cold_phase | wake_phase | release_phase);
-    // The bleed stays off at a warm wake, where A2 is connected and the loop is the regulated one.
-    // Releasing it at READY lifted VOUT by about 120 mV at 0.1 mA, which took over 1 us to recover.
+    assign a2en   = enabled & (soft_phase | release_phase);
+    assign preset = enabled & (cold_phase | soft_preset);
+    assign ssen   = enabled & (soft_phase | release_phase);
+    assign ssbyp  = enabled & (cold_phase | release_phase);
     assign bleed  = enabled & (cold_phase | soft_phase);
     assign ready  = en & ready_flag;
 

@@ -30,7 +30,6 @@ module ldo_ctrl_powerup_tb;
             rst_n = 1'b0;
             dut.code = $urandom;
             dut.valid = $urandom;
-            dut.settled = $urandom;
             dut.ready_flag = $urandom;
             #1 rst_n = 1'b0;
             #2000;

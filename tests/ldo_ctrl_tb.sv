@@ -4,8 +4,7 @@
 module ldo_ctrl_tb;
 
     localparam int SETTLE_CYCLES = 3;
-    localparam int SOFT_CYCLES   = 8;
-    localparam int WAKE_CYCLES   = 2;
+    localparam int SOFT_CYCLES   = 5;
     localparam int TIMEOUT       = 80;
 
     logic       clk, en, rst_n, q;
@@ -14,8 +13,7 @@ module ldo_ctrl_tb;
 
     ldo_ctrl #(
         .SETTLE_CYCLES(SETTLE_CYCLES),
-        .SOFT_CYCLES(SOFT_CYCLES),
-        .WAKE_CYCLES(WAKE_CYCLES)
+        .SOFT_CYCLES(SOFT_CYCLES)
     ) dut (
         .clk, .en, .rst_n, .q, .trim, .half, .cal, .eq, .strobe, .hold, .a2en, .preset,
         .ssen, .ssbyp, .bleed, .ready
@@ -143,8 +141,17 @@ module ldo_ctrl_tb;
         check(trim == kept, "code lost in power-down");
         #1000 en = 1'b1;
         clear_counters();
-        #10 check(!hold && a2en && !bleed && ssen && ssbyp && !cal && !ready, "warm wake outputs with CLK stopped");
-        wait_ready(cycles);
+        #10 check(!hold && a2en && preset && bleed && ssen && !ssbyp && !cal && !ready,
+                  "warm wake outputs with CLK stopped");
+        soft_cycles = 0;
+        cycles = 0;
+        while (!ready && cycles < TIMEOUT) begin
+            if (ssen && !ssbyp) soft_cycles++;
+            cycle();
+            cycles++;
+        end
+        check(ready, "READY never rose at a warm wake");
+        check(soft_cycles >= SOFT_CYCLES + 1, $sformatf("warm wake's soft enable cut to %0d cycles", soft_cycles));
         check(strobes == 0, "search ran at a warm wake");
         check(trim == kept, "code changed at a warm wake");
         $display("warm wake to READY = %0d cycles", cycles);
@@ -190,11 +197,6 @@ module ldo_ctrl_tb;
         check(ready, "READY never rose after an interrupted soft enable");
         check(strobes == 0, "search ran with a valid code");
         check(soft_cycles >= SOFT_CYCLES + 1, $sformatf("soft enable cut to %0d cycles", soft_cycles));
-        en = 1'b0;
-        cycle(2);
-        en = 1'b1;
-        #10 check(ssbyp && !hold, "no warm wake after the soft enable completed");
-        wait_ready(cycles);
 
         // RST_N low mid-search
         reset_all();
