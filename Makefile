@@ -67,6 +67,10 @@ review: cosim logic-tb logic-powerup
 	$(SIM) pass_dc --corner ss_n40C_1v62 2>&1 | tee $(BUILD)/review/pass_dc.log
 	$(SIM) pass_dc --corner ss_n40C_1v62 --at temp=105 2>&1 | tee -a $(BUILD)/review/pass_dc.log
 	$(SIM) function $(TT) 2>&1 | tee $(BUILD)/review/function.log
+	$(SIM) filter_hold --corner ff_105C_1v98 2>&1 | tee $(BUILD)/review/filter_hold.log
+	$(SIM) filter_hold $(TT) 2>&1 | tee -a $(BUILD)/review/filter_hold.log
+	$(SIM) wake_leak $(TT) 2>&1 | tee $(BUILD)/review/wake_leak.log
+	$(SIM) wake_step $(TT) 2>&1 | tee $(BUILD)/review/wake_step.log
 
 clean:
 	rm -rf $(BUILD)

@@ -71,22 +71,21 @@ First reading
      - high
      - ``ldo_softstart`` ramps A1's reference through 243 kOhm and 2 pF, and a 1 mA bleed is on
        from EN to READY.
-     - ``start``, tt_27C_1v80: peak 116 mV at 0.1 mA and 34 mV at 10 mA, inrush 16.2 and 18.8 mA
+     - ``start``, tt_27C_1v80: peak 117 mV at 0.1 mA and 34 mV at 10 mA, inrush 16.2 and 18.8 mA
        (limit 50 mA). The 0.1 mA peak comes at the bleed's release, a 0.9 mA load drop, and is
        above the plan's 1 %.
      - open, listed
    * - F7
      - A 2 us warm wake is out of reach with A1 alone.
      - high
-     - The filter is isolated in power-down so VFILT holds, and A2 drives the wake toward it.
-       A1's bias line now gets 8 uA so that A1 is biased within 0.5 us of EN. The bleed, which
-       the plan keeps on through the wake, is on in the cold start only, because its release at
-       READY lifted VOUT by about 120 mV at 0.1 mA.
-     - ``start``, tt_27C_1v80: wake 2.60 us at 0.1 mA and 1.94 us at 10 mA. Before the bias
-       change the wake rang at 7 to 15 MHz and settled near 1.68 V (0.1 mA) or not at all (10 mA).
-       At EN the gate step reaches M6 through the Miller capacitor before I6 is up, VOUT
-       overshoots to about 1.8 V at 0.1 mA, and only the load discharges it.
-     - open at 0.1 mA, listed
+     - The plan's wake, A2 driving VOUT toward the VFILT held through power-down, was built and
+       gave 2.60 us at 0.1 mA and 1.94 us at 10 mA, but it fails once VFILT has leaked (S1). A
+       wake now runs the soft enable with the held charge unused, and A1's bias line gets 8 uA so
+       that A1 is biased within 0.5 us of EN.
+     - ``start``, tt_27C_1v80: wake 5.56 us at 0.1 mA and 4.41 us at 10 mA. The ramp's 0.5 us
+       time constant and the bleed's release at 4.25 us, which adds 120 mV at 0.1 mA and 34 mV
+       at 10 mA, set these figures.
+     - open, listed
    * - F8
      - A stopped clock after READY leaves the sequencer untimed, and a supply ramp with random
        flop states can set a false valid flag.
@@ -95,7 +94,7 @@ First reading
        READY is EN and a registered flag, HOLD = not(EN and valid and RST_N), and EN low clears
        the sequencer and READY asynchronously.
      - ``start``, tt_27C_1v80: the clock stops at 17 us, EN falls at 20 us and rises at 25 us,
-       and READY rises 3.25 us after EN. ``make logic-powerup`` (Icarus): eight random power-up
+       and READY rises 4.75 us after EN. ``make logic-powerup`` (Icarus): eight random power-up
        states under RST_N low, a full search every time, powerup_failures = 0.
      - closed
    * - F9
@@ -154,11 +153,15 @@ Second reading
      - VFILT leaks away in a long power-down, so a wake after tens of milliseconds sticks near
        0.85 V while A2 fights A1.
      - high
-     - None yet. The fix to build is a wake in which VFILT is preset from a VREF-derived 1.2 V
-       level, and the start bench must then power down with VFILT at its leakage equilibrium at
-       105 C.
-     - not run
-     - open, listed
+     - A wake with a valid code runs the soft enable of the cold start, with PRESET on while A1
+       ramps VOUT up from its reference, so VFILT is set from the regulated VOUT and the held
+       charge is not used. The row ``wake_after_leak`` of the project's configuration keeps the
+       case.
+     - ``filter_hold``, ff_105C_1v98: drift 3.76 mV/ms, operating point 0.254 V (0.90 V at
+       tt_27C_1v80). ``wake_leak`` with VFILT pulled to 0.25 V in power-down, tt_27C_1v80:
+       before the fix VOUT sat at 0.83 V and had not settled 15 us after EN (1 mA); after it,
+       5.56 us at 0.1 mA and 4.41 us at 10 mA, the same as ``start``.
+     - fixed at the cause; the 2 us limit is missed and listed
    * - S2
      - Undershoot, overshoot and phase margin are judged only on the schematic, and layout
        capacitance could move them past their limits.
@@ -172,23 +175,25 @@ Second reading
      - With the clock stopped during power-down, READY rises at once at the next EN.
      - high
      - EN low clears the sequencer and the READY flag asynchronously, keeping only the code and
-       its flags, and the release is synchronised to CLK.
+       its valid flag, and the release is synchronised to CLK.
      - ``make logic-tb`` (Icarus): EN low with CLK stopped after READY and during the search,
-       failures = 0. ``start``, tt_27C_1v80: READY 3.25 us after the wake's EN.
+       failures = 0. ``start``, tt_27C_1v80: READY 4.75 us after the wake's EN.
      - closed
    * - S4
      - PRESET at READY leaves A2 idle for the whole burst once CLK stops.
      - high
      - PRESET is asserted and released before READY rises, in the wake as in the cold start.
-     - ``make logic-tb``: every READY follows a PRESET pulse with PRESET low, failures = 0. A load
-       step straight after a wake's READY with CLK stopped is not run yet.
-     - closed in the logic
+     - ``make logic-tb``: every READY follows a PRESET pulse with PRESET low, failures = 0.
+       ``wake_step``, tt_27C_1v80: a 0.5 to 10 mA step from 29.8 us, just after the wake's READY
+       at 4.75 us after EN, with CLK stopped: PRESET low and A2 enabled at the step, undershoot
+       620 mV, about the 592 mV of ``loadstep``. The row ``step_after_wake`` keeps the case.
+     - fixed in the logic; the undershoot is F3's and listed
    * - S5
      - EN falling during the first soft enable makes the next start a warm wake toward a wrong
        VFILT.
      - medium
-     - A settled flag is set at the first READY after reset. A start with a valid code that has
-       not settled skips the search but runs the whole soft enable.
+     - Every start with a valid code skips the search and runs the whole soft enable (S1), so a
+       start after an interrupted soft enable is no different from any wake.
      - ``make logic-tb``: EN low during the first soft enable, then EN high, gives the soft-enable
-       outputs, failures = 0.
+       outputs for at least six cycles before READY, failures = 0.
      - closed in the logic
