@@ -48,7 +48,7 @@ test: cosim
 	$(MAKE) -s synth-check
 	signoff run signoff/birate-ldo.toml
 
-# Runs of the design-review table (doc/design_review.rst), logs in build/review
+# Runs of the Design review table, logs in build/review
 SIM := signoff sim signoff/birate-ldo.toml
 TT := --corner tt_27C_1v80
 review: cosim logic-tb logic-powerup

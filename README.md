@@ -21,35 +21,53 @@ ngspice through d_cosim and Verilator.
    outputs through sky130_fd_sc_hd__buf_2  └── ldo_a2 (+ VOUT, - VFILT) <── ldo_filter <── VOUT
 ```
 
+## Sequences
+
+A cold start (RST_N released, EN high) holds the pass gate off, settles A1 as a comparator, runs
+the trim search at two CLK cycles a bit and then the soft enable: A2 on with PRESET across the
+filter resistor, the bleed on, A1's reference ramped from 0 to VREF over five CLK cycles, then
+PRESET off, the bleed off and READY. Power-down (EN low) keeps the trim code. A warm wake runs the
+same soft enable with no search, so it does not rely on the VFILT held through power-down, which
+leaks toward 0.25 V at 105 C; this departs from the planned wake toward the held VFILT, which
+stuck near 0.83 V after such a leak (Design notes, "Warm wake toward a leaked VFILT").
+EN low clears the sequencer and READY at once, so a stopped clock cannot leave READY high.
+
 ## Results
 
 Every figure below comes from the schematic netlist (transistors with junction areas and estimated
-wire loads), from `signoff sim signoff/birate-ldo.toml BENCH --corner tt_27C_1v80` unless the
-corner column says otherwise. No block is drawn yet, so nothing is from an extracted layout, and
+wire loads), from one whole `signoff run signoff/birate-ldo.toml` in CI: the tt_27C_1v80 column
+and the worst over the three corners. No block is drawn yet, so nothing is from an extracted layout, and
 the Python model is not written yet. Limits are those of the birate-ldo specification.
 
 | Row (limit) | Figure at tt_27C_1v80 | Worst over the three corners | Bench | Status |
 |---|---|---|---|---|
-| Output error after calibration, typical (0.5 %) | 0.058 % (code 15) | | function | met |
-| Output error after calibration, every corner (0.5 %) | 0.058 % | 23.3 % at ss_n40C_1v62 | function | pending |
-| Output error, every corner and 8 mismatch samples (0.5 %) | 0.20 % worst of 8 | 64.9 % at ff_105C_1v98 | function | pending |
-| Undershoot, 0.5 to 10 mA in 1 us (80 mV) | 592 mV | 592 mV at tt_27C_1v80 | loadstep | pending |
+| Output error after calibration, typical (0.5 %) | 0.149 % (code 14) | | function | met |
+| Output error after calibration, every corner (0.5 %) | 0.149 % | 56.3 % at ff_105C_1v98 | function | pending |
+| Output error, every corner and 8 mismatch samples (0.5 %) | 0.167 % worst of 8 | 64.9 % at ff_105C_1v98 | function | pending |
+| Undershoot, 0.5 to 10 mA in 1 us (80 mV) | 594 mV | 594 mV at tt_27C_1v80 | loadstep | pending |
 | Overshoot, 10 to 0.5 mA in 1 us (80 mV) | 105 mV | 347 mV at ss_n40C_1v62 | loadstep | pending |
-| Phase margin at 0.1, 1, 10 mA (45 deg) | 61.8, 75.5, 62.1 deg | 45.4 deg at ss_n40C_1v62, 1 mA | loop | met |
-| Cold start to 1 % at 0.1 and 10 mA (20 us) | 13.6, 12.4 us | not settled at ss_n40C_1v62, 10 mA | start | pending |
-| Warm wake to 1 % at 0.1 and 10 mA (2 us) | 5.0 us, not settled | | start | pending |
-| Quiescent current, no load (80 uA) | 22.3 uA | | iq | met |
+| Phase margin at 0.1, 1, 10 mA (45 deg) | 61.9, 75.4, 62.1 deg | 45.2 deg at ss_n40C_1v62, 1 mA | loop | met |
+| Cold start to 1 % at 0.1 and 10 mA (20 us) | 12.1, 10.9 us | not settled at ss_n40C_1v62 | start | pending |
+| Warm wake to 1 % at 0.1 and 10 mA (2 us) | 5.56, 4.41 us | not settled at ss_n40C_1v62, 10 mA | start | pending |
+| Quiescent current, no load (80 uA) | 30.5 uA | | iq | met |
 | A1 tail margin at 0.6 V common mode (0 mV) | 596 mV | 223 mV at ss_n40C_1v62 | a1_headroom | met |
-| Bias start, EN to 90 % (1 us) | 0.038 us | 0.091 us at ss_n40C_1v62 | bias | met |
+| Bias start, EN to 90 % (1 us) | 0.040 us | 0.113 us at ss_n40C_1v62 | bias | met |
 | Outputs unknown after reset (0) | 0 | | logic_reset | met |
 | Model undershoot against transistors (20 %) | | | model | pending, no model |
 | Logic bench against the model (0 failures, 32 cases) | | | logic | pending, no model |
 | Routed logic: violations, slow and fast slack | | | flow | pending, no flow |
 | Supply rejection at 100 kHz, 10 mA (stretch, 25 dB) | 9.3 dB | 7.5 dB at ss_n40C_1v62 | psrr | missed, stretch |
-| Power-down current at 27 C (stretch, 1 uA) | 0.0076 uA | | pd | met, stretch |
+| Power-down current at 27 C (stretch, 1 uA) | 0.0079 uA | | pd | met, stretch |
 | A1 offset before trim, sigma of 30 samples (information) | 1.03 mV | | a1_offset | information |
 | Trim half range at A1's input (information, goal 4 sigma) | 8.23 mV | 6.80 mV at ss_n40C_1v62 (6.6 sigma) | a1_trim | information |
-| Output noise 10 Hz to 100 kHz at 10 mA, an estimate from .noise | 63.6 uV | | noise | information |
+| Output noise 10 Hz to 100 kHz at 10 mA, an estimate from .noise | 62.8 uV | 62.9 uV at ff_105C_1v98 | noise | information |
+
+Rows of the project's own configuration, from the second review of the plan:
+
+| Row (limit) | Figure at tt_27C_1v80 | Worst over the three corners | Bench | Status |
+|---|---|---|---|---|
+| Warm wake to 1 % with VFILT leaked to 0.25 V in power-down (2 us) | 5.56, 4.41 us | not settled at ss_n40C_1v62, 10 mA | wake_leak | pending |
+| Undershoot of a 0.5 to 10 mA step straight after a wake's READY, clock stopped (80 mV) | 620 mV | 1238 mV at ss_n40C_1v62 | wake_step | pending |
 
 The "Worst" column comes from the whole `signoff run signoff/birate-ldo.toml`. The two planted
 faults (A2's inputs swapped, caught by the phase-margin row, and the trim code without its reset,
