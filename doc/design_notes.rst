@@ -202,3 +202,15 @@ clock cycles (five of the ramp's 0.5 us time constants), which also brought the 
 bleed's release at 4.25 us adds 34 mV, and at 0.1 mA that release adds 120 mV, which only the load
 and the divider discharge. The settled flag that told a first soft enable from a wake went, since
 every start with a valid code now runs the same sequence.
+
+Soft enable at ff_105C_1v98 (open)
+----------------------------------
+
+The function bench at ff_105C_1v98 reads 56.3 % at 0.1 mA with the five-cycle soft enable. Its
+waveforms show the gate falling to about 0.5 V as soon as HOLD is released and A2 is enabled, VOUT
+at VIN, and the gate then coming back only to about 1.6 V, which leaves the pass device conducting
+more than the bleed and the load; PRESET's release then hands A2 a VFILT near VIN. With the
+eight-cycle soft enable the same bench read 1.7 %, but the same waveforms show VOUT at VIN for
+3.5 us, a collapse to 0.3 V, and at 10 mA a limit cycle between 0.8 and 1.45 V whose mean happened
+to be near 1.18 V; so the corner was broken before the change. What pulls the gate down at A2's
+enable and what holds it near 1.6 V is not found yet. It is listed under the function row.
