@@ -195,5 +195,5 @@ Second reading
      - Every start with a valid code skips the search and runs the whole soft enable (S1), so a
        start after an interrupted soft enable is no different from any wake.
      - ``make logic-tb``: EN low during the first soft enable, then EN high, gives the soft-enable
-       outputs for at least six cycles before READY, failures = 0.
+       outputs for the whole soft enable (nine cycles with the ramp on) before READY, failures = 0.
      - closed in the logic

@@ -5,6 +5,8 @@ module ldo_ctrl_tb;
 
     localparam int SETTLE_CYCLES = 3;
     localparam int SOFT_CYCLES   = 5;
+    // Cycles with the ramp on besides SOFT: two of the EN synchroniser, one in IDLE, one with PRESET off
+    localparam int SOFT_EXTRA    = 4;
     localparam int TIMEOUT       = 80;
 
     logic       clk, en, rst_n, q;
@@ -43,6 +45,7 @@ module ldo_ctrl_tb;
 
     // Event counters
     int strobes = 0, eq_pulses = 0, presets = 0;
+    int soft_cycles = 0;
 
     always @(posedge strobe) strobes++;
     always @(posedge eq) eq_pulses++;
@@ -72,9 +75,12 @@ module ldo_ctrl_tb;
         presets = int'(preset);
     endtask
 
+    // Runs the clock until READY, counting the cycles of soft enable (ramp on) in soft_cycles
     task automatic wait_ready(output int cycles);
         cycles = 0;
+        soft_cycles = 0;
         while (!ready && cycles < TIMEOUT) begin
+            if (ssen && !ssbyp) soft_cycles++;
             cycle();
             cycles++;
         end
@@ -104,7 +110,7 @@ module ldo_ctrl_tb;
               $sformatf("offset %0.2f LSB gave code %0d, expected %0d", quarters / 4.0, trim, expected_code(quarters)));
     endtask
 
-    int cycles, soft_cycles, kept;
+    int cycles, kept;
 
     initial begin
         // Reset with every input defined
@@ -143,15 +149,9 @@ module ldo_ctrl_tb;
         clear_counters();
         #10 check(!hold && a2en && preset && bleed && ssen && !ssbyp && !cal && !ready,
                   "warm wake outputs with CLK stopped");
-        soft_cycles = 0;
-        cycles = 0;
-        while (!ready && cycles < TIMEOUT) begin
-            if (ssen && !ssbyp) soft_cycles++;
-            cycle();
-            cycles++;
-        end
-        check(ready, "READY never rose at a warm wake");
-        check(soft_cycles >= SOFT_CYCLES + 1, $sformatf("warm wake's soft enable cut to %0d cycles", soft_cycles));
+        wait_ready(cycles);
+        check(soft_cycles == SOFT_CYCLES + SOFT_EXTRA,
+              $sformatf("warm wake's soft enable ran %0d cycles", soft_cycles));
         check(strobes == 0, "search ran at a warm wake");
         check(trim == kept, "code changed at a warm wake");
         $display("warm wake to READY = %0d cycles", cycles);
@@ -187,16 +187,9 @@ module ldo_ctrl_tb;
         clear_counters();
         en = 1'b1;
         #10 check(!hold && !cal && ssen && !ssbyp && preset, "soft enable outputs after an interrupted soft enable");
-        soft_cycles = 0;
-        cycles = 0;
-        while (!ready && cycles < TIMEOUT) begin
-            if (ssen && !ssbyp) soft_cycles++;
-            cycle();
-            cycles++;
-        end
-        check(ready, "READY never rose after an interrupted soft enable");
+        wait_ready(cycles);
         check(strobes == 0, "search ran with a valid code");
-        check(soft_cycles >= SOFT_CYCLES + 1, $sformatf("soft enable cut to %0d cycles", soft_cycles));
+        check(soft_cycles == SOFT_CYCLES + SOFT_EXTRA, $sformatf("soft enable ran %0d cycles", soft_cycles));
 
         // RST_N low mid-search
         reset_all();
