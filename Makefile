@@ -69,7 +69,7 @@ review: cosim logic-tb logic-powerup
 	$(SIM) function $(TT) 2>&1 | tee $(BUILD)/review/function.log
 	$(SIM) filter_hold --corner ff_105C_1v98 2>&1 | tee $(BUILD)/review/filter_hold.log
 	$(SIM) filter_hold $(TT) 2>&1 | tee -a $(BUILD)/review/filter_hold.log
-	$(SIM) wake_leak $(TT) 2>&1 | tee $(BUILD)/review/wake_leak.log
+	$(SIM) start $(TT) --at leak=1 2>&1 | tee $(BUILD)/review/start_leak.log
 	$(SIM) wake_step $(TT) 2>&1 | tee $(BUILD)/review/wake_step.log
 
 clean:

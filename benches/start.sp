@@ -1,5 +1,11 @@
 * start: cold start at {iload}, clock stopped after READY, 5 us power-down, warm wake
+* With leak=1 a bench switch stands in for the leakage of a long power-down: it pulls the internal
+* node VFILT to {vfilt_pd} from 20.5 to 24.5 us. The held VFILT drifts at up to 3.8 mV/ms toward
+* 0.25 V at ff_105C_1v98 (filter_hold bench), so a power-down of a second leaves it near 0.25 V.
+* With leak=0 (the default) the switch stays open.
 .param iload=1m
+.param leak=0
+.param vfilt_pd=0.25
 .include spice/ldo_core.spice
 .include spice/ldo_logic.spice
 .include spice/birate_ldo.spice
@@ -22,9 +28,16 @@ xien ens 0 0 vin vin en sky130_fd_sc_hd__inv_1
 xdut vin 0 vref vout clk en rst_n ready birate_ldo
 rload vout 0 {1.2/iload}
 
+* leakage stand-in, closed from 20.5 to 24.5 us when leak=1
+vpd vpd 0 {vfilt_pd}
+vleak leakc 0 pwl(0 0 20.5u 0 20.51u {leak} 24.5u {leak} 24.51u 0)
+sleak xdut.xcore.vfilt vpd leakc 0 swleak
+.model swleak sw vt=0.5 vh=0 ron=1k roff=1e15
+
 .control
-save v(vout) v(en) v(ready) i(vsup)
+save v(vout) v(en) v(ready) i(vsup) v(xdut.xcore.vfilt)
 tran 5n 40u
 write start.raw v(vout) v(en) v(ready) i(vsup)
+meas tran vfilt_wake find v(xdut.xcore.vfilt) at=24.9u
 .endc
 .end

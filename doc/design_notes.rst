@@ -185,8 +185,8 @@ The wake above drove VOUT toward the VFILT held through power-down. The filter_h
 (ldo_filter alone, EN low, VOUT at 0 V) reads a drift of 3.76 mV/ms from 1.2 V at ff_105C_1v98,
 1.03 V after 50 ms, and an operating point of 0.254 V, so any power-down longer than about 3 ms at
 105 C leaves VFILT more than 1 % off. At tt_27C_1v80 the drift is 0.30 mV/ms toward 0.90 V. The
-wake_leak bench pulls VFILT to 0.25 V during a 5 us power-down through a bench switch that
-stands in for that leakage. With the wake of the note above, VOUT sat at 0.83 V until the PRESET
+start bench with ``leak=1`` pulls VFILT to 0.25 V during its 5 us power-down through a bench
+switch that stands in for that leakage. With the wake of the note above, VOUT sat at 0.83 V until the PRESET
 pulse at 2.25 us, then rose to 1.76 V and had not settled 15 us after EN (tt_27C_1v80, 1 mA), while
 READY rose at 3.25 us.
 
@@ -194,8 +194,8 @@ Holding PRESET through the whole wake, with the bleed off and the reference step
 first: it takes the held VFILT out of the wake, but the loop rang at 10 mA and VOUT went to
 1.8 V at 0.1 mA, where only the load discharges it (start, tt_27C_1v80). A wake with a valid
 code now runs the cold start's soft enable: PRESET on, the bleed on and A1's reference ramped, then
-PRESET off, the bleed off and READY. Nothing in it depends on the held VFILT, so wake_leak and
-start give the same figures: 5.56 us at 0.1 mA and 4.41 us at 10 mA (tt_27C_1v80), against
+PRESET off, the bleed off and READY. Nothing in it depends on the held VFILT, so start with and
+without ``leak=1`` gives the same figures: 5.56 us at 0.1 mA and 4.41 us at 10 mA (tt_27C_1v80), against
 2.60 us and 1.94 us for a wake toward a fresh VFILT. The soft enable went from eight to five
 clock cycles (five of the ramp's 0.5 us time constants), which also brought the cold start to
 12.1 us and 10.9 us. The 2 us limit is missed: at 10 mA VOUT is within 1 % from 2.7 us until the

@@ -158,9 +158,9 @@ Second reading
        charge is not used. The row ``wake_after_leak`` of the project's configuration keeps the
        case.
      - ``filter_hold``, ff_105C_1v98: drift 3.76 mV/ms, operating point 0.254 V (0.90 V at
-       tt_27C_1v80). ``wake_leak`` with VFILT pulled to 0.25 V in power-down, tt_27C_1v80:
+       tt_27C_1v80). ``start --at leak=1`` (VFILT pulled to 0.25 V in power-down), tt_27C_1v80:
        before the fix VOUT sat at 0.83 V and had not settled 15 us after EN (1 mA); after it,
-       5.56 us at 0.1 mA and 4.41 us at 10 mA, the same as ``start``.
+       5.56 us at 0.1 mA and 4.41 us at 10 mA, the same as ``start`` with ``leak=0``.
      - fixed at the cause; the 2 us limit is missed and listed
    * - S2
      - Undershoot, overshoot and phase margin are judged only on the schematic, and layout

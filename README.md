@@ -66,7 +66,7 @@ Rows of the project's own configuration, from the second review of the plan:
 
 | Row (limit) | Figure at tt_27C_1v80 | Worst over the three corners | Bench | Status |
 |---|---|---|---|---|
-| Warm wake to 1 % with VFILT leaked to 0.25 V in power-down (2 us) | 5.56, 4.41 us | not settled at ss_n40C_1v62, 10 mA | wake_leak | pending |
+| Warm wake to 1 % with VFILT leaked to 0.25 V in power-down (2 us) | 5.56, 4.41 us | not settled at ss_n40C_1v62, 10 mA | start, leak=1 | pending |
 | Undershoot of a 0.5 to 10 mA step straight after a wake's READY, clock stopped (80 mV) | 620 mV | 1238 mV at ss_n40C_1v62 | wake_step | pending |
 
 The "Worst" column comes from the whole `signoff run signoff/birate-ldo.toml`. The two planted
