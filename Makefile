@@ -5,7 +5,7 @@ RTL := rtl/ldo_ctrl.sv
 COSIM_TOP := rtl/ldo_ctrl_cosim.sv
 COSIM_LIB := $(BUILD)/cosim/ldo_ctrl_cosim.so
 
-.PHONY: all cosim logic-tb logic-reset logic-powerup synth-check sim test review clean
+.PHONY: all cosim layout logic-tb logic-reset logic-powerup synth-check sim test review clean
 
 all: cosim
 
@@ -22,6 +22,11 @@ $(COSIM_LIB): $(RTL) $(COSIM_TOP)
 		$(abspath $(RTL)) ldo_ctrl_cosim.v
 	test -f $@
 
+# GDS of the drawn blocks, from klayout.db; the kit's standard cells are read from the PDK
+PYTHON_EXE ?= python3
+layout:
+	$(PYTHON_EXE) layout/draw_core.py
+
 # Icarus testbenches: sequences, reset test (prints unknown_outputs) and power-up with random states
 logic-tb: TB = ldo_ctrl_tb
 logic-reset: TB = ldo_ctrl_reset_tb
@@ -37,21 +42,24 @@ synth-check:
 	cat $(BUILD)/synth/ldo_ctrl_stat.txt
 
 # Main job: the whole IP at typical, cold start with calibration and a load ramp
-sim: cosim
+sim: cosim layout
 	signoff sim signoff/birate-ldo.toml function --corner tt_27C_1v80
 
 # Tests and the whole sign-off; only its last line SIGNOFF PASS is signed off
-test: cosim
+test: cosim layout
 	python3 -m pytest -q tests
 	$(MAKE) -s logic-tb
 	$(MAKE) -s logic-powerup
 	$(MAKE) -s synth-check
+	signoff run signoff/ldo_filter.toml
+	signoff run signoff/ldo_trimdac.toml
+	signoff run signoff/ldo_a1.toml
 	signoff run signoff/birate-ldo.toml
 
 # Runs of the Design review table, logs in build/review
 SIM := signoff sim signoff/birate-ldo.toml
 TT := --corner tt_27C_1v80
-review: cosim logic-tb logic-powerup
+review: cosim layout logic-tb logic-powerup
 	mkdir -p $(BUILD)/review
 	for load in 1e-4 1e-3 2e-3 4e-3 6e-3 1e-2; do \
 		$(SIM) loop $(TT) --at iload=$$load; \

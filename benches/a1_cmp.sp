@@ -36,7 +36,7 @@ xbt2 t2_s 0 0 vin vin t2 sky130_fd_sc_hd__buf_2
 xbt3 t3_s 0 0 vin vin t3 sky130_fd_sc_hd__buf_2
 xbt4 t4_s 0 0 vin vin t4 sky130_fd_sc_hd__buf_2
 
-xdut vin 0 en cal eq vfb vref vrs gate cmp ib itp itn ldo_a1
+xdut vin 0 en cal eq vfb vref vrs gate cmp ib itp itn itrk ldo_a1
 xdac vin 0 ibd t0 t1 t2 t3 t4 half itp itn ldo_trimdac
 xlat vin 0 strobe cmp q ldo_latch
 xql q 0 0 vin vin qload sky130_fd_sc_hd__inv_1

@@ -4,7 +4,9 @@ vdd vin 0 {vdd}
 vref vrefs 0 {vref}
 rref vrefs vref 1k
 rfb vrefs vfb 1k
-vrss vrss 0 {vref}
+* VRS is set by a slow bench loop that holds CMP at mid-rail, so one operating point gives the
+* comparator's trip point at each code
+bhold vrss 0 v = {vref} + (v(cmp) - {vdd}/2)*0.01
 rrs vrss vrs 1k
 iba ib 0 8u
 ibd ibd 0 1u
@@ -27,7 +29,7 @@ xbt2 t2_s 0 0 vin vin t2 sky130_fd_sc_hd__buf_2
 xbt3 t3_s 0 0 vin vin t3 sky130_fd_sc_hd__buf_2
 xbt4 t4_s 0 0 vin vin t4 sky130_fd_sc_hd__buf_2
 
-xdut vin 0 en cal eq vfb vref vrs gate cmp ib itp itn ldo_a1
+xdut vin 0 en cal eq vfb vref vrs gate cmp ib itp itn itrk ldo_a1
 xdac vin 0 ibd t0 t1 t2 t3 t4 half itp itn ldo_trimdac
 xlat vin 0 lo cmp q ldo_latch
 vlat lo 0 0
@@ -39,16 +41,12 @@ xmp vout gate vin vin sky130_fd_pr__pfet_01v8 w=20 nf=4 m=50 l=0.15 ad=5.8 as=5.
 .control
 op
 let vhalf = v(vin)/2
-let vlow = v(vrefs) - 0.02
-let vhigh = v(vrefs) + 0.02
 set vhalf = $&vhalf
-set vlow = $&vlow
-set vhigh = $&vhigh
 set vhi = $&v(vin)
 
 * trip at code 0, VRS where CMP crosses mid-rail
-dc vrss $vlow $vhigh 20u
-meas dc trip0 find v(vrs) when v(cmp)=$vhalf cross=1
+op
+let trip0 = v(vrs)
 set trip0 = $&trip0
 
 * trip at code 31
@@ -57,8 +55,8 @@ alter vt1 = $vhi
 alter vt2 = $vhi
 alter vt3 = $vhi
 alter vt4 = $vhi
-dc vrss $vlow $vhigh 20u
-meas dc trip31 find v(vrs) when v(cmp)=$vhalf cross=1
+op
+let trip31 = v(vrs)
 
 * a larger code lowers CMP, so code 31 trips at a lower VRS
 let span = $trip0 - trip31

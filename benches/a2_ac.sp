@@ -34,8 +34,11 @@ print vgate
 ac dec 40 1k 1g
 let gm = mag(i(vmeas))
 let av = mag(v(gate))
+let phase = 180/pi*cph(i(vmeas))
 meas ac gm_lf find gm at=10k
 meas ac av_lf find av at=10k
+meas ac ph_lf find phase at=10k
+meas ac ph_20m find phase at=20meg
 let gm_3db = gm_lf/sqrt(2)
 let av_3db = av_lf/sqrt(2)
 meas ac fgm when gm=$&gm_3db fall=1
@@ -46,6 +49,7 @@ let f3db_mhz = fgm/1e6
 let av_f3db_mhz = fav/1e6
 let gm_lf_us = gm_lf*1e6
 let gain_db = 20*log10(av_lf)
-print f3db_mhz av_f3db_mhz gm_lf_us gain_db
+let lag_20m_deg = ph_lf - ph_20m
+print f3db_mhz av_f3db_mhz gm_lf_us gain_db lag_20m_deg
 .endc
 .end

@@ -21,12 +21,17 @@ xdut vin 0 vref vout clk en rst_n ready birate_ldo
 
 .control
 save v(vout) v(ready) i(vsup)
-tran 5n 24u
-meas tran isup avg i(vsup) from=21u to=24u
-meas tran ready_end find v(ready) at=24u
-meas tran vout_end avg v(vout) from=21u to=24u
+tran 5n 50u
+meas tran isup avg i(vsup) from=45u to=50u
+meas tran ready_end find v(ready) at=50u
+meas tran vout_end avg v(vout) from=45u to=50u
+meas tran vout_max max v(vout) from=25u to=50u
+meas tran vout_min min v(vout) from=25u to=50u
+let vout_pp = (vout_max - vout_min)*1e3
 let iq = -isup*1e6
 echo "vout_v = $&vout_end"
+* a limit cycle shows as ripple with the clock stopped, and its mean is no idle current
+echo "vout_pp_mv = $&vout_pp"
 if ready_end gt 0.9
   echo "iq_ua = $&iq"
 end

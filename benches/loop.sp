@@ -28,13 +28,13 @@ xba1 a1offi 0 0 vin vin a1off sky130_fd_sc_hd__buf_2
 
 * the core's blocks, with A1 and A2 on node a and the pass gate on node b
 xbias vin 0 hi iba1 iba2 ibdac ldo_bias
-xa1 vin 0 hi a1off lo vfb vref vrs a cmp iba1 itp itn ldo_a1
+xa1 vin 0 hi a1off lo vfb vref vrs a cmp iba1 itp itn itrk ldo_a1
 xdac vin 0 ibdac t0 t1 t2 t3 t4 lo itp itn ldo_trimdac
 xlat vin 0 lo cmp q ldo_latch
 xa2 vin 0 a2en vout vfilt a iba2 ldo_a2
 xfilt vin 0 hi lo vout vfilt ldo_filter
 xss vin 0 hi hi vref vrs ldo_softstart
-xpass vin 0 hi lo lo b vout vfb ldo_pass
+xpass vin 0 hi lo lo b vout vfb itrk ldo_pass
 
 * probe: 0 V source from b to a, current injection into a
 vinj b a dc 0 ac 1
@@ -42,6 +42,9 @@ iinj 0 a dc 0 ac 0
 
 * load
 rload vout 0 {1.2/iload}
+
+* The regulated state, since A2 with both inputs near VIN can hold a second state at no load
+.nodeset v(vout)=1.2
 
 .control
 save v(a) v(b) i(vinj) v(vout) v(vfb)

@@ -214,3 +214,136 @@ eight-cycle soft enable the same bench read 1.7 %, but the same waveforms show V
 3.5 us, a collapse to 0.3 V, and at 10 mA a limit cycle between 0.8 and 1.45 V whose mean happened
 to be near 1.18 V; so the corner was broken before the change. What pulls the gate down at A2's
 enable and what holds it near 1.6 V is not found yet. It is listed under the function row.
+
+Drawing ldo_filter and ldo_trimdac
+----------------------------------
+
+Both blocks are drawn by ``layout/draw_core.py`` and checked with ``signoff extract`` and the
+drc and lvs checks of their own configurations. These failures were met on the way.
+
+In the first filter layout EN and PRESET reached only their inverters. The transistor function
+placed the gate contact pad 0.2 um below the diffusion while the gate stripe ended 0.13 um below
+it, so the pad and the gate did not touch. A poly neck now joins every gate to its pad.
+
+The next filter layout failed li.3 and m1.2 in both KLayout and Magic at the w=2 preset
+switches. Their contact columns reach the diffusion's edge, and a gate pad 0.25 um from the
+diffusion left 0.155 um of li and 0.13 um of met1 to them. The gate contact now sits 0.3 um from
+the diffusion.
+
+In the DAC the dummies first shared the IB gate bar of their row. A dummy with source and drain on
+VIN but its gate on IB is not a shorted device, so LVS kept it and counted eight pfet groups
+against seven. Every dummy gate is now tied to VIN through li to its source, and the IB bar runs
+only over the active columns, 0.64 um higher, to pass above the dummies' gate pads.
+
+The half unit's VSS side dropped to the VGND rail in met1 straight through the gate pad of its own
+switch, which shorted halfb to VSS. That drop now steps right of the pad. A li strip that ended
+exactly at a dummy's gate contact failed li.5 (0.08 um enclosure), so the contact has a full
+0.33 um li pad.
+
+The extracted filter reads tau = 16.7 us at tt_27C_1v80 against 15.6 us for the schematic. Magic
+extracts the 60 folded bars as ``sky130_fd_pr__res_high_po_0p35`` of l=43, a model of its own in
+the kit, and adds 0.34 pF of wiring. At ff_105C_1v98 the extracted tau is 13.7 us, above the
+10 us limit.
+
+The DAC's step row holds at the three corners with no mismatch (0.997 to 1.0004 LSB). With 30
+mismatch samples at tt_27C_1v80 on the extracted netlist the steps spread from 0.52 to 1.66 LSB,
+widest at the MSB's transition, where 16 units meet the 15 of the lower bits. This is the unit
+mismatch of w=1 l=4 devices at 21 nA, not the layout, and the row is not run with samples.
+
+A2 mirrors without cascodes
+---------------------------
+
+The first cut of the new A2 (class-AB input cell on units of the bias core's density, one pmos
+diode and four output units a side) gave 353, 260 and 443 uS at tt_27C_1v80, ss_n40C_1v62 and
+ff_105C_1v98, and an output resistance of 111 kOhm at tt. The input devices tracked the bias
+core to within 15 %, but the output units sat at 1.0 V of VSD against their diode's 0.56 V, so
+the mirror gained 1.05 to 1.24 over the corners and the output current moved 5.6 uA as the gate
+went from 0.4 to 1.5 V. Cascoding both sides of every signal mirror fixed the ratio and raised
+the resistance in the middle of the range above 1 MOhm.
+
+A2 peak lost in its cascoded diodes
+-----------------------------------
+
+With the cascode bias set for about 0.15 V across the main devices at rest, the peak at 300 mV
+fell to 36 uA at tt_27C_1v80. At a large input the diode's cascode source rises with its VSG, the
+main diode device drops into triode, and its gate, which is also the input devices' drain,
+collapsed to 0.5 V and starved the input device. Plain diodes with cascoded outputs kept the
+peak but mismatched the VSD again (1.4 uA of offset current, 160 to 250 uS). The cascode bias
+diodes are now long (pmos w=0.42 l=4, nmos w=0.42 l=8), which leaves 0.4 V across the pmos mirror
+at rest and holds 70 to 147 uA at 300 mV over the corners. The price is the top of the output
+range: the output resistance is 234 kOhm at 1.4 V but 140 kOhm at 1.5 V (a2_dc scan, tt).
+
+A2 offset current with mismatch (open)
+--------------------------------------
+
+With 30 mismatch samples the a2_offset bench reads a sigma of 2.09 uA at tt_27C_1v80, four
+times the 0.5 uA that keeps 4 sigma below a third of A1's I6. A pfet_01v8_lvt of 1 um2 has a
+threshold sigma of about 11 mV, and in weak inversion that is 20 % of its current. Removing the
+mismatch of one group at a time on a copy pointed at the sink path's single-device pmos mirror
+(d2 to m7) first, then the nmos mirror and the input devices. Mirror devices of 2.9 times the
+area cut the sigma only to 1.85 uA and raised the phase lag at 20 MHz from 14.7 to 18.2 degrees
+at ff_105C_1v98, so they did not go in. A larger sink path that stays wideband needs more
+current than A2's 25 uA.
+
+A2 follower gates held low in power-down
+----------------------------------------
+
+The a2_dc bench reads 759 nA of supply current with A2 disabled at ff_105C_1v98, mostly leakage
+through the input devices and the follower limiters. Pulling the follower gates (ya, yb) to VSS
+while off made it 98.7 uA, because the follower's input device then conducts backwards from the
+source node into the grounded gate node while d1 is held at VIN. That change did not go in.
+
+A2 output resistance at the top of the range (open)
+---------------------------------------------------
+
+The a2_dc scan at tt_27C_1v80 reads 140 kOhm at a gate of 1.5 V against 234 kOhm at 1.4 V and
+over 1 MOhm in the middle. The pmos cascode bias is not the cause. Bias diodes of l=3 and l=2.5
+raised the cascode gate by about 0.07 and 0.14 V and gave 141.5 and 143.8 kOhm at 1.5 V, while
+the peak at ss_n40C_1v62 fell to 59 and 53 uA. The bias stays at l=4 and the cause is not found.
+
+The operating point at a gate of 1.3 to 1.5 V corrects that. The output cascode's source (opm)
+rises from 1.39 to 1.53 V over that span, so the cascode, not the main device, leaves saturation,
+and the raised biases above were simply too small to move it. A separate, higher bias for the
+output cascodes alone (a second diode of l=1.5 or l=2) gave 163 to 200 kOhm at 1.5 V at tt, but
+it left the output units at a lower VSD than their diode, which gave -0.7 to -2.3 uA of offset
+current and only 35 to 45 uA of source peak at ss_n40C_1v62, so it did not go in either.
+
+Drawing ldo_a1
+--------------
+
+A1 was redrawn from the final schematic with the estimated wire loads taken out of it. The lvt
+mirror and its cascodes are each in common centroid (3a 4a 4b 3b and 3 4 3 4 3 by finger), and the
+28 units of w=8 l=4 on IB (tail, bias diode, I6, limiter and cascode bias) are interleaved over
+three rows with dummies at the row ends. The first drawing passed DRC (KLayout deck and Magic) and
+LVS (74 devices, 14 ports), with 1450 fF of wiring and 15572 um2 of area.
+
+The Miller capacitor's bottom plate is on mc, because the schematic names CMP first and the top
+plate comes first. The mc node therefore carries the plate's 238 fF of parasitic capacitance, the
+largest wiring load after tail (320 fF, mostly the pair's own well).
+
+With the extracted A1, filter and DAC the loadstep bench read 69.6 mV of undershoot and 80.4 mV of
+overshoot at tt_27C_1v80, against about 56 and 65 mV on the schematic. Which wire causes the move
+is not found yet.
+
+Soft enable at the slow and fast corners (cause found, fix not in)
+-----------------------------------------------------------------
+
+The failure comes from the order of the controls at the end of the search. CAL falls, HOLD is
+released and the ramp starts at the same clock edge. CAL's fall reconnects A1's Miller capacitor,
+which calibration keeps shorted, between CMP and ITP, and closes A1's output switch onto the gate,
+so the gate is dragged from VIN toward ITP and M6 turns on to its sink limit. In the function
+bench at ff_105C_1v98 (the blocks as they stood before the loop work) the gate fell from 1.98 to
+1.18 V within 25 ns of HOLD's release and VOUT went from 0.06 to 1.48 V. At tt_27C_1v80 VOUT
+reached 1.13 V within 50 ns and rang at about 25 MHz for 1 us. The ramp did not start from 0 V
+either, because the bypass left VREF's charge on A1's input gates (VRS started at 0.22 V at ff).
+So no corner had a soft start. At ss_n40C_1v62 VFILT then lagged VOUT by 0.15 to 0.2 V, because the
+filter's minimum-size isolation gate in series with the preset switch barely conducts at mid-rail
+at 1.62 V and -40 C, and A2 matched A1's sink limit, which stalled VOUT near 0.9 V.
+
+A fix was built on a copy of the tree and not yet brought in: A1 is switched off for two clock
+cycles after the search (its clamps recharge Cc and VRS is discharged), a bias-good signal from
+ldo_bias releases HOLD and the ramp reset, and the bleed goes. On that copy the function bench read
+0.18 % at tt_27C_1v80 and 0.32 % at ss_n40C_1v62 and still failed at ff_105C_1v98 (55.9 %), and the
+warm wake took 3.9 to 7.5 us, because A1 must lift ITP from its power-down clamp to M6's trip
+through Cc before it can move the gate. A1 needs ITP held near its trip level in power-down, and
+the filter needs a fast preset path at every VOUT.

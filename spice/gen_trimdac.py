@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Types out ldo_trimdac.spice: 31 unit sources, one instance a unit, and their switches."""
+"""Types out ldo_trimdac.spice: 48 reference units and 32 unit sources, one instance a unit, and their switches."""
 
 UNIT = "sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 SWITCH = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 BITS = 5
+REFERENCE = 48
 
 
 def netlist():
@@ -20,7 +21,10 @@ def netlist():
         "xinvh HALF VSS VSS VIN VIN halfb sky130_fd_sc_hd__inv_1",
         "",
         "* reference diode of 48 units, so Iu = 21 nA",
-        "xmref IB IB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "* one instance a unit, interleaved with the sources in the layout, each with its own mismatch",
+    ]
+    lines += [f"xref{unit} IB IB VIN VIN {UNIT}" for unit in range(REFERENCE)]
+    lines += [
         "",
         "* unit sources, one instance per unit so that each draws its own mismatch",
     ]
@@ -42,16 +46,8 @@ def netlist():
         "* the half unit is dumped to VSS while HALF is low so that it never stops",
         f"xsph uh HALF ITP VSS {SWITCH}",
         f"xsdh uh halfb VSS VSS {SWITCH}",
-        "",
-        "* wire load estimates",
-        "cw_ib IB VSS 10f",
+        ".ends ldo_trimdac",
     ]
-    for bit in range(BITS):
-        lines.append(f"cw_u{bit} u{bit} VSS {bit + 1}f")
-    lines.append("cw_uh uh VSS 1f")
-    for bit in range(BITS):
-        lines.append(f"cw_t{bit}b t{bit}b VSS 1f")
-    lines += ["cw_halfb halfb VSS 1f", ".ends ldo_trimdac"]
     return "\n".join(lines) + "\n"
 
 

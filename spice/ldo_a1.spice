@@ -1,5 +1,5 @@
 * ldo_a1: high-gain two-stage Miller error amplifier with calibration switches
-.subckt ldo_a1 VIN VSS EN CAL EQ VFB VREF VRS GATE CMP IB ITP ITN
+.subckt ldo_a1 VIN VSS EN CAL EQ VFB VREF VRS GATE CMP IB ITP ITN ITRK
 
 * local controls
 xinven EN VSS VSS VIN VIN enb sky130_fd_sc_hd__inv_1
@@ -8,14 +8,44 @@ xinveq EQ VSS VSS VIN VIN eqb sky130_fd_sc_hd__inv_1
 xnorcon CAL enb VSS VSS VIN VIN con sky130_fd_sc_hd__nor2_1
 xinvcon con VSS VSS VIN VIN conb sky130_fd_sc_hd__inv_1
 
-* bias mirror, 1 uA per unit
+* bias mirror, 1 uA per unit, each unit its own instance so that each draws its own mismatch
 * w/l = 2 keeps the tail's VDS,sat near 0.1 V at ss and -40 C
 * The diode is eight units at 8 uA, so IB settles within 0.5 us of a wake
-xmpb IB IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 m=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmpb0 IB IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmpb1 IB IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmpb2 IB IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmpb3 IB IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmpb4 IB IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmpb5 IB IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmpb6 IB IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmpb7 IB IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmpoff IB EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtail tail IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmi6 CMP IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 m=15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmpl nl IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* tail, 10 uA
+xtail0 tail IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xtail1 tail IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xtail2 tail IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xtail3 tail IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xtail4 tail IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xtail5 tail IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xtail6 tail IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xtail7 tail IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xtail8 tail IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xtail9 tail IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* I6 floor, 8 uA
+* The pass stage's replica diode adds about 0.3 % of the load current on GATE, so gm6 follows gm_p
+xmi6_0 CMP IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmi6_1 CMP IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmi6_2 CMP IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmi6_3 CMP IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmi6_4 CMP IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmi6_5 CMP IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmi6_6 CMP IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmi6_7 CMP IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* sink limiter bias, 1 uA plus the pass stage's tracking current into ITRK
+xmpl ITRK IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * input selection, VFB in normal operation and VREF in calibration
 xsfn VFB calb inp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -35,31 +65,49 @@ xm2b ITN VRS tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=2.67 ad=8.7 as=8.7 pd=
 xm2c ITN VRS tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=2.67 ad=8.7 as=8.7 pd=60.6 ps=60.6
 xm2d ITN VRS tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=2.67 ad=8.7 as=8.7 pd=60.6 ps=60.6
 
-* mirror load, diode on the inverting side
+* mirror cascodes
+* The first stage alone gave 39 dB, so the 80 mV shift of VGS6 between the trim (8 uA) and 10 mA
+* (40 uA) left 1.35 mV at the input (a1_offset, tt_27C_1v80). Cascoding the mirror leaves the
+* pair's own output resistance. A pfet cascode on the pair was tried and dropped, because ITP at
+* 10 mA and the pair's source at ff and 105 C (0.91 V) leave no room for it.
+* gate at VCN near 0.8 V, so the mirror keeps 0.15 to 0.22 V of VDS
+xc3 ITN VCN a3 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xc4 ITP VCN a4 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+
+* cascode bias
+* VCN is a long nfet diode at 1 uA, VGS of a cascode plus about 0.2 V
+xmcn VCN IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xdcn VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* mirror load, diode on the inverting side, 5 uA a side, VDS about 0.25 V
+* lvt, like M6, keeps ITP near 0.5 V, so the pair keeps its VSD at ff and 105 C
 * The trim DAC feeds ITP (the first-stage output) and ITN (the diode side), so a larger code
 * raises ITP and lowers CMP
-xm3a ITN ITN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xm3b ITN ITN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xm4a ITP ITN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xm4b ITP ITN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xm3a a3 ITN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xm3b a3 ITN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xm4a a4 ITN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xm4b a4 ITN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * first-stage equaliser
 xeqn ITP EQ ITN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xeqp ITP eqb ITN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* second stage, I6 = 15 uA from xmi6
-* M6 is sized so that its trip point sits at ITP = ITN with the limiter's drop, which the
-* equaliser relies on
-xm6 CMP ITP s6 VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.3 as=9.3 pd=64.6 ps=64.6
+* second stage, 8 uA at no load to about 40 uA at 10 mA
+* lvt and w = 16 put its trip point about 30 mV of ITP below ITN at the 8 uA of calibration,
+* and VGS6 moves about 0.1 V from the trim to 10 mA, which the cascoded first stage divides
+xm6 CMP ITP s6 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
-* sink limiter, saturates near 3 I6 = 45 uA
-xml s6 nl VSS VSS sky130_fd_pr__nfet_01v8 w=22.5 l=1 ad=6.5 as=6.5 pd=46 ps=46
-xmnl nl nl VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* sink limiter, 30 times ITRK: 30 uA (about 3 I6) at no load, about 100 uA at 10 mA
+* It follows the load through ITRK, so the limiter stays in triode under M6's steady current at
+* every load and still caps the falling edge near 3 I6 once the load is light
+xml s6 ITRK VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.6 ps=30.6
+xmnl ITRK ITRK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * Miller capacitor and its switch, which is also the nulling resistor
-* Cc = 20 pF (100 um square) and Rz of about 5 kOhm at typical
-* 20 pF keeps the A1 path below the A2 path at the crossover (loop bench), since 2 pF crossed at 2 to 5 MHz
-xcc CMP mc sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* Cc = 4 pF (44.7 um square) sets K_i = gm1 / (2 Cc) near 2 pi x 3 MHz, so the 1 us load ramp
+* needs about 20 mV of error at VOUT; 6 pF gave 71 mV of undershoot at tt and 4 pF 56 mV
+* (loadstep, tt_27C_1v80). Rz is about 9 kOhm at typical.
+xcc CMP mc sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 xsc mc calb ITP VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Cc is shorted in calibration. A floating plate follows CMP's rail-to-rail swing below VSS
@@ -73,22 +121,8 @@ xsop CMP conb GATE VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6
 
 * power-down clamps
 xclx ITP enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcll nl enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xclc CMP enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcll ITRK enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* CMP rests at VIN, so closing the output switch at a wake turns the pass device off, not on
+xclc CMP EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire load estimates
-cw_tail tail VSS 10f
-cw_inp inp VSS 10f
-cw_itp ITP VSS 5f
-cw_itn ITN VSS 5f
-cw_s6 s6 VSS 2f
-cw_nl nl VSS 2f
-cw_mc mc VSS 2f
-cw_ib IB VSS 5f
-cw_cmp CMP VSS 3f
-cw_con con VSS 2f
-cw_conb conb VSS 2f
-cw_calb calb VSS 3f
-cw_enb enb VSS 3f
-cw_eqb eqb VSS 1f
 .ends ldo_a1

@@ -3,13 +3,13 @@
 + SSEN SSBYP BLEED Q
 
 xbias VIN VSS EN iba1 iba2 ibdac ldo_bias
-xa1 VIN VSS EN CAL EQ vfb VREF vrs gate cmp iba1 itp itn ldo_a1
+xa1 VIN VSS EN CAL EQ vfb VREF vrs gate cmp iba1 itp itn itrk ldo_a1
 xdac VIN VSS ibdac T0 T1 T2 T3 T4 HALF itp itn ldo_trimdac
 xlat VIN VSS STROBE cmp Q ldo_latch
 xa2 VIN VSS A2EN VOUT vfilt gate iba2 ldo_a2
 xfilt VIN VSS EN PRESET VOUT vfilt ldo_filter
 xss VIN VSS SSEN SSBYP VREF vrs ldo_softstart
-xpass VIN VSS EN HOLD BLEED gate VOUT vfb ldo_pass
+xpass VIN VSS EN HOLD BLEED gate VOUT vfb itrk ldo_pass
 
 * wire load estimates between blocks
 cw_gate gate VSS 30f

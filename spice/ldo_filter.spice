@@ -33,10 +33,4 @@ xcf1 VFILT VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xcf2 VFILT VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xcf3 VFILT VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xcf4 VFILT VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-
-* wire load estimates
-cw_vinf vin_f VSS 5f
-cw_vfilt VFILT VSS 5f
-cw_enb enb VSS 1f
-cw_presetb presetb VSS 1f
 .ends ldo_filter

@@ -1,5 +1,5 @@
 * ldo_pass: pass device, feedback divider, bleed and output capacitor
-.subckt ldo_pass VIN VSS EN HOLD BLEED GATE VOUT VFB
+.subckt ldo_pass VIN VSS EN HOLD BLEED GATE VOUT VFB ITRK
 
 * local complements
 xinvh HOLD VSS VSS VIN VIN holdb sky130_fd_sc_hd__inv_1
@@ -8,33 +8,37 @@ xinvh HOLD VSS VSS VIN VIN holdb sky130_fd_sc_hd__inv_1
 * 1000 um keeps VSD - VDS,sat above 50 mV at 10 mA, 1.62 V, ss (gate at 0.44 V, -40 C)
 xmp VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 m=50 ad=2.9 as=2.9 pd=30 ps=30
 
+* load tracking
+* The replica diode carries about 0.3 % of the load current into GATE, which A1's M6 sinks, so gm6
+* and the gate's conductance grow with gm_p and A2's flat gain k = gm_a2 / (gm6 + alpha gm_p)
+* falls about fourfold from 0.1 to 10 mA
+* 33 uA, VSD 0.95 V at 10 mA
+xmrep GATE GATE VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* The second replica raises A1's sink limit with the load, 2.3 uA at 10 mA
+xmtrk ITRK GATE VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * gate pull-up in hold and power-down
 * 4 um takes about 8 pF of gate to VIN within 100 ns
 xmhold GATE holdb VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xmpd GATE EN VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
-* divider, R1 = R2 = 243 kOhm
-* w = 1 um and 740 um of length per leg keep the ratio error near 0.05 % (one sigma)
-xr1a VOUT r1a VSS sky130_fd_pr__res_high_po w=1 l=92.5
-xr1b r1a r1b VSS sky130_fd_pr__res_high_po w=1 l=92.5
-xr1c r1b r1c VSS sky130_fd_pr__res_high_po w=1 l=92.5
-xr1d r1c r1d VSS sky130_fd_pr__res_high_po w=1 l=92.5
-xr1e r1d r1e VSS sky130_fd_pr__res_high_po w=1 l=92.5
-xr1f r1e r1f VSS sky130_fd_pr__res_high_po w=1 l=92.5
-xr1g r1f r1g VSS sky130_fd_pr__res_high_po w=1 l=92.5
-xr1h r1g VFB VSS sky130_fd_pr__res_high_po w=1 l=92.5
-xr2a VFB r2a VSS sky130_fd_pr__res_high_po w=1 l=92.5
-xr2b r2a r2b VSS sky130_fd_pr__res_high_po w=1 l=92.5
-xr2c r2b r2c VSS sky130_fd_pr__res_high_po w=1 l=92.5
-xr2d r2c r2d VSS sky130_fd_pr__res_high_po w=1 l=92.5
-xr2e r2d r2e VSS sky130_fd_pr__res_high_po w=1 l=92.5
-xr2f r2e r2f VSS sky130_fd_pr__res_high_po w=1 l=92.5
-xr2g r2f r2g VSS sky130_fd_pr__res_high_po w=1 l=92.5
-xr2h r2g r2h VSS sky130_fd_pr__res_high_po w=1 l=92.5
+* divider, R1 = R2 = 30 kOhm, and the minimum load
+* Its 20 uA is the load that keeps the loop's margin with no external load: the pass device
+* then carries enough for gm_p to put A2's flat path above A1's zero (loop, tt_27C_1v80: 42 degrees
+* at 12.5 uA, 55 at 22.5 uA). It also puts the VFB pole, with A1's pair of about 2 pF, near 5 MHz.
+* w = 4 um and 366 um of length per leg give twice the area of the earlier 243 kOhm legs
+xr1a VOUT r1a VSS sky130_fd_pr__res_high_po w=4 l=91.5
+xr1b r1a r1b VSS sky130_fd_pr__res_high_po w=4 l=91.5
+xr1c r1b r1c VSS sky130_fd_pr__res_high_po w=4 l=91.5
+xr1d r1c VFB VSS sky130_fd_pr__res_high_po w=4 l=91.5
+xr2a VFB r2a VSS sky130_fd_pr__res_high_po w=4 l=91.5
+xr2b r2a r2b VSS sky130_fd_pr__res_high_po w=4 l=91.5
+xr2c r2b r2c VSS sky130_fd_pr__res_high_po w=4 l=91.5
+xr2d r2c r2h VSS sky130_fd_pr__res_high_po w=4 l=91.5
 
 * divider power-down switch
-* 10 um gives about 150 Ohm, a 0.03 % shift of VOUT against 243 kOhm
-xmdiv r2h EN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* 80 um gives about 19 Ohm, a 0.03 % shift of VOUT against 30 kOhm
+xmdiv r2h EN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * bleed, about 0.9 mA at 1.2 V from EN to READY
 xrbl VOUT rbl VSS sky130_fd_pr__res_high_po w=2 l=5.4

@@ -34,44 +34,42 @@ EN low clears the sequencer and READY at once, so a stopped clock cannot leave R
 
 ## Results
 
-Every figure below comes from the schematic netlist (transistors with junction areas and estimated
-wire loads), from one whole `signoff run signoff/birate-ldo.toml` in CI: the tt_27C_1v80 column
-and the worst over the three corners. No block is drawn yet, so nothing is from an extracted layout, and
-the Python model is not written yet. Limits are those of the birate-ldo specification.
+Every figure below comes from one whole `signoff run signoff/birate-ldo.toml` of `.ci/run` in a
+fresh clone (2026-12-24). ldo_a1, ldo_filter and ldo_trimdac are drawn, so every bench simulates
+their extracted netlists, and the other blocks are simulated from their schematics with junction
+areas and estimated wire loads. The model's load-step part is not written yet. Limits are those of
+the birate-ldo specification.
 
 | Row (limit) | Figure at tt_27C_1v80 | Worst over the three corners | Bench | Status |
 |---|---|---|---|---|
-| Output error after calibration, typical (0.5 %) | 0.149 % (code 14) | | function | met |
-| Output error after calibration, every corner (0.5 %) | 0.149 % | 56.3 % at ff_105C_1v98 | function | pending |
-| Output error, every corner and 8 mismatch samples (0.5 %) | 0.167 % worst of 8 | 64.9 % at ff_105C_1v98 | function | pending |
-| Undershoot, 0.5 to 10 mA in 1 us (80 mV) | 594 mV | 594 mV at tt_27C_1v80 | loadstep | pending |
-| Overshoot, 10 to 0.5 mA in 1 us (80 mV) | 105 mV | 347 mV at ss_n40C_1v62 | loadstep | pending |
-| Phase margin at 0.1, 1, 10 mA (45 deg) | 61.9, 75.4, 62.1 deg | 45.2 deg at ss_n40C_1v62, 1 mA | loop | met |
-| Cold start to 1 % at 0.1 and 10 mA (20 us) | 12.1, 10.9 us | not settled at ss_n40C_1v62 | start | pending |
-| Warm wake to 1 % at 0.1 and 10 mA (2 us) | 5.56, 4.41 us | not settled at ss_n40C_1v62, 10 mA | start | pending |
-| Quiescent current, no load (80 uA) | 30.5 uA | | iq | met |
-| A1 tail margin at 0.6 V common mode (0 mV) | 596 mV | 223 mV at ss_n40C_1v62 | a1_headroom | met |
+| Output error after calibration, typical (0.5 %) | 0.565 % | | function | pending |
+| Output error after calibration, every corner (0.5 %) | 0.565 % | 64.6 % at ff_105C_1v98 | function | pending |
+| Output error, every corner and 8 mismatch samples (0.5 %) | 4.54 % worst of 8 | 64.8 % at ff_105C_1v98 | function | pending |
+| Undershoot, 0.5 to 10 mA in 1 us (80 mV) | 69.6 mV | 74.3 mV at ss_n40C_1v62 | loadstep | met |
+| Overshoot, 10 to 0.5 mA in 1 us (80 mV) | 80.4 mV | 80.4 mV at tt_27C_1v80 | loadstep | pending |
+| Phase margin at 0.1, 1, 10 mA (45 deg) | 68.8, 70.1, 102.3 deg | 6.0 deg at ss_n40C_1v62, 10 mA | loop | pending |
+| Cold start to 1 % at 0.1 and 10 mA (20 us) | 12.5, 10.8 us | 12.5 us at tt_27C_1v80 | start | met |
+| Warm wake to 1 % at 0.1 and 10 mA (2 us) | 4.78, 4.32 us | 7.45 us at ss_n40C_1v62, 0.1 mA | start | pending |
+| Quiescent current, no load (80 uA) | 73.0 uA | | iq | met |
+| A1 tail margin at 0.6 V common mode (0 mV) | 596 mV | 222 mV at ss_n40C_1v62 | a1_headroom | met |
 | Bias start, EN to 90 % (1 us) | 0.040 us | 0.113 us at ss_n40C_1v62 | bias | met |
 | Outputs unknown after reset (0) | 0 | | logic_reset | met |
-| Model undershoot against transistors (20 %) | | | model | pending, no model |
+| Model undershoot against transistors (20 %) | | | model | pending, no load-step model |
 | Logic bench against the model (0 failures, 32 cases) | | | logic | pending, no model |
 | Routed logic: violations, slow and fast slack | | | flow | pending, no flow |
-| Supply rejection at 100 kHz, 10 mA (stretch, 25 dB) | 9.3 dB | 7.5 dB at ss_n40C_1v62 | psrr | missed, stretch |
-| Power-down current at 27 C (stretch, 1 uA) | 0.0079 uA | | pd | met, stretch |
-| A1 offset before trim, sigma of 30 samples (information) | 1.03 mV | | a1_offset | information |
-| Trim half range at A1's input (information, goal 4 sigma) | 8.23 mV | 6.80 mV at ss_n40C_1v62 (6.6 sigma) | a1_trim | information |
-| Output noise 10 Hz to 100 kHz at 10 mA, an estimate from .noise | 62.8 uV | 62.9 uV at ff_105C_1v98 | noise | information |
+| Supply rejection at 100 kHz, 10 mA (stretch, 25 dB) | 21.6 dB | 19.1 dB at ss_n40C_1v62 | psrr | missed, stretch |
+| Power-down current at 27 C (stretch, 1 uA) | 0.010 uA | | pd | met, stretch |
+| A1 offset before trim, sigma of 30 samples (information) | 1.37 mV | | a1_offset | information |
+| Trim half range at A1's input (information, goal 4 sigma) | 8.10 mV | 6.80 mV at ss_n40C_1v62 (4.9 sigma) | a1_trim | information |
+| Output noise 10 Hz to 100 kHz at 10 mA, an estimate from .noise | 28.5 uV | 30.8 uV at ff_105C_1v98 | noise | information |
+| Warm wake with VFILT leaked to 0.25 V (2 us) | 4.78, 4.32 us | 7.45 us at ss_n40C_1v62 | start, leak=1 | pending |
+| Step straight after a wake's READY, clock stopped (80 mV) | 92.8 mV | 100.8 mV at ss_n40C_1v62 | wake_step | pending |
 
-Rows of the project's own configuration, from the second review of the plan:
-
-| Row (limit) | Figure at tt_27C_1v80 | Worst over the three corners | Bench | Status |
-|---|---|---|---|---|
-| Warm wake to 1 % with VFILT leaked to 0.25 V in power-down (2 us) | 5.56, 4.41 us | not settled at ss_n40C_1v62, 10 mA | start, leak=1 | pending |
-| Undershoot of a 0.5 to 10 mA step straight after a wake's READY, clock stopped (80 mV) | 620 mV | 1238 mV at ss_n40C_1v62 | wake_step | pending |
-
-The "Worst" column comes from the whole `signoff run signoff/birate-ldo.toml`. The two planted
-faults (A2's inputs swapped, caught by the phase-margin row, and the trim code without its reset,
-caught by the reset test) were both caught in that run.
+Each drawn cell also has a configuration of kind analog of its own, which passes DRC, LVS and one
+row (`signoff/ldo_a1.toml`: tail margin 222 mV at worst; `signoff/ldo_filter.toml`: tau 13.7 us at
+worst; `signoff/ldo_trimdac.toml`: every code step 0.997 to 1.0004 LSB). The planted fault of A2's
+swapped inputs is listed as pending, because the phase-margin row that catches it fails without it;
+the trim code without its reset is caught by the reset test.
 
 ## Running it
 
@@ -88,7 +86,7 @@ make test    # unit tests, logic testbenches and the whole signoff run
 ```
 
 `make sim` builds the Verilated logic and runs the function bench at tt_27C_1v80. `make test` is
-what CI runs (`.ci/run`, which also installs the Python packages). The whole of `.ci/run` took 422 s
+what CI runs (`.ci/run`, which also installs the Python packages). The whole of `.ci/run` took 2108 s
 on 8 cores in a fresh clone with an empty HOME (2026-12-24), against an aim of 30 minutes.
 
 ## Layout of the tree
@@ -100,5 +98,8 @@ on 8 cores in a fresh clone with an empty HOME (2026-12-24), against an aim of 3
 | `benches/` | Plain ngspice decks, one for each bench of `signoff/birate-ldo.toml` |
 | `scripts/` | Measurement code: the raw-file reader, settling and loop-gain measures |
 | `tests/` | pytest tests of the measurement code, the logic testbenches, test decks in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The sign-off configuration, the locked limits, the drawn cells' configurations and the pending list |
+| `layout/` | `draw_core.py`, the klayout.db script that draws ldo_a1, ldo_filter and ldo_trimdac into `build/gds` |
+| `model/` | `loop.py`, the two-path small-signal loop with its parameters read from the block benches |
+| `crossings/` | A configuration at the crossings of the supply, temperature and passive ranges, kept out of the sign-off |
 | `doc/` | Design notes and the design-review table |
