@@ -59,25 +59,39 @@ test: cosim layout
 # Runs of the Design review table, logs in build/review
 SIM := signoff sim signoff/birate-ldo.toml
 TT := --corner tt_27C_1v80
+SS := --corner ss_n40C_1v62
+CORNERS := tt_27C_1v80 ss_n40C_1v62 ff_105C_1v98
 review: cosim layout logic-tb logic-powerup
 	mkdir -p $(BUILD)/review
-	for load in 1e-4 1e-3 2e-3 4e-3 6e-3 1e-2; do \
+	for load in 1e-9 1e-4 1e-3 2e-3 4e-3 6e-3 1e-2; do \
 		$(SIM) loop $(TT) --at iload=$$load; \
 		$(SIM) loop $(TT) --at iload=$$load --at a2on=0; \
 		$(SIM) loop $(TT) --at iload=$$load --at a1on=0 || true; \
 	done 2>&1 | tee $(BUILD)/review/loop.log
-	$(SIM) loadstep $(TT) 2>&1 | tee $(BUILD)/review/loadstep.log
-	$(SIM) start $(TT) 2>&1 | tee $(BUILD)/review/start.log
-	$(SIM) a1_headroom $(TT) 2>&1 | tee $(BUILD)/review/a1_headroom.log
-	$(SIM) a1_trim --corner ss_n40C_1v62 2>&1 | tee $(BUILD)/review/a1_trim.log
-	$(SIM) a1_cmp $(TT) 2>&1 | tee $(BUILD)/review/a1_cmp.log
-	$(SIM) a2_dc $(TT) 2>&1 | tee $(BUILD)/review/a2_dc.log
-	$(SIM) pass_dc --corner ss_n40C_1v62 2>&1 | tee $(BUILD)/review/pass_dc.log
-	$(SIM) pass_dc --corner ss_n40C_1v62 --at temp=105 2>&1 | tee -a $(BUILD)/review/pass_dc.log
-	$(SIM) function $(TT) 2>&1 | tee $(BUILD)/review/function.log
+	for corner in $(CORNERS); do \
+		for load in 1e-9 1e-4 1e-3 1e-2; do $(SIM) loop --corner $$corner --at iload=$$load; done; \
+		$(SIM) loadstep --corner $$corner; \
+		$(SIM) a2_dc --corner $$corner; \
+		$(SIM) a2_ac --corner $$corner; \
+		$(SIM) iq --corner $$corner; \
+		$(SIM) psrr --corner $$corner --at iload=1e-2; \
+		$(SIM) a1_offset --corner $$corner; \
+		$(SIM) a1_trim --corner $$corner; \
+		$(SIM) function --corner $$corner; \
+		for leak in 0 1; do for load in 1e-4 1e-2; do \
+			$(SIM) start --corner $$corner --at iload=$$load --at leak=$$leak; \
+		done; done; \
+	done 2>&1 | tee $(BUILD)/review/corners.log
+	$(SIM) loop $(SS) --at iload=1e-9 --samples 8 2>&1 | tee $(BUILD)/review/loop_noload_samples.log
+	$(SIM) a2_offset $(TT) 2>&1 | tee $(BUILD)/review/a2_offset.log
+	$(SIM) a1_headroom $(SS) 2>&1 | tee $(BUILD)/review/a1_headroom.log
+	$(SIM) a1_track $(TT) --schematic 2>&1 | tee $(BUILD)/review/a1_track.log
+	$(SIM) a1_cmp $(SS) 2>&1 | tee $(BUILD)/review/a1_cmp.log
+	$(SIM) a1_cmp --corner ff_105C_1v98 2>&1 | tee -a $(BUILD)/review/a1_cmp.log
+	$(SIM) pass_dc $(SS) --at iload=1e-2 2>&1 | tee $(BUILD)/review/pass_dc.log
+	$(SIM) pass_dc $(SS) --at iload=1e-2 --at temp=105 2>&1 | tee -a $(BUILD)/review/pass_dc.log
 	$(SIM) filter_hold --corner ff_105C_1v98 2>&1 | tee $(BUILD)/review/filter_hold.log
 	$(SIM) filter_hold $(TT) 2>&1 | tee -a $(BUILD)/review/filter_hold.log
-	$(SIM) start $(TT) --at leak=1 2>&1 | tee $(BUILD)/review/start_leak.log
 	$(SIM) wake_step $(TT) 2>&1 | tee $(BUILD)/review/wake_step.log
 
 clean:

@@ -7,7 +7,7 @@ let vtrip = v(vfb)
 set vtrip = $&vtrip
 let gm6 = @m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
 let i6 = abs(@m.xdut.xmi6_0.msky130_fd_pr__pfet_01v8[id])*8e6
-let rz = 1/@m.xdut.xsc.msky130_fd_pr__nfet_01v8[gds]/1e3
+let rz = (1/@m.xdut.xsc.msky130_fd_pr__nfet_01v8[gds] + @r.xdut.xrz.rhead[resistance] + @r.xdut.xrz.rbody[resistance])/1e3
 let c1 = @m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[cgg]*1e12
 let gm1 = @m.xdut.xm1a.msky130_fd_pr__pfet_01v8_lvt[gm]*4e6
 echo "gm1_us = $&gm1"

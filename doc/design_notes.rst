@@ -347,3 +347,31 @@ ldo_bias releases HOLD and the ramp reset, and the bleed goes. On that copy the 
 warm wake took 3.9 to 7.5 us, because A1 must lift ITP from its power-down clamp to M6's trip
 through Cc before it can move the gate. A1 needs ITP held near its trip level in power-down, and
 the filter needs a fast preset path at every VOUT.
+
+Loop at ss_n40C_1v62 and 10 mA: the nulling switch as a resistor
+--------------------------------------------------------------------
+
+The loop bench read 6.0 degrees at ss_n40C_1v62 and 10 mA with the extracted A1, and -8.1 degrees
+on the schematic, crossing at 20 MHz, while tt and ff kept 90 degrees or more there. Splitting the
+paths showed A2 contributing nothing at that load (``a2on=0`` gave the same curve), so the
+crossover came from A1's flat path beyond its zero, gm1 Rz times the pass stage. Rz was the Miller
+switch itself (nfet w=1 l=1 with its gate at VIN). Its operating point gave 13.3 kOhm at tt but
+114 kOhm at ss_n40C_1v62, where ITP sits at 0.78 V and the switch has 0.84 V of gate drive against a
+cold threshold. The flat path then stood 17 dB above unity up to 5 MHz and crossed above the output
+pole.
+
+Rz is now a poly resistor in series with a wide switch (w=4 l=0.15). With 10.4 kOhm the
+schematic loop gave 57.6 degrees at ss and 10 mA, 52.7 degrees at ff and 1 mA and every other
+point of the three corners 64 degrees or more. With 8, 12.5 and 16 kOhm the ss 10 mA margin was 61,
+54 and 48 degrees and the load step moved by about 1 mV, so Rz only sets the margin. The extracted
+A1 took 7 to 10 degrees off at ss 10 mA (47.9 degrees with 10.4 kOhm), so Rz is 7.9 kOhm
+(res_high_po w=0.35 l=7), which gave 50.1 degrees there and 48.7 degrees at ff 1 mA on the
+extracted A1 with A2 still a schematic.
+
+The overshoot, 77 mV at tt on the schematic, did not move with Rz. It is set by the falling
+ramp's error at its end, about dI/dt / (gm_p K_i), where gm_p is smallest. Cc of 3.5, 3 and 2.5 pF
+gave 72, 66 and 60 mV of overshoot at tt (73, 67 and 60 mV at ss) and left the margins at ss 10 mA
+and ff 1 mA within 1 degree. Cc is now 2.5 pF. The margin with no external load fell from 50 to
+40 degrees at tt and stays at 39 degrees at ss (schematic). On the extracted A1 the load step read
+53, 62 and 36 mV of undershoot and 64, 70 and 47 mV of overshoot at tt, ss and ff. The capacitor's bottom plate was moved from the
+Rz side (mc) to CMP, since the drawn plate puts 0.24 pF on whichever node it sits.

@@ -103,12 +103,19 @@ xm6 CMP ITP s6 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 
 xml s6 ITRK VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.6 ps=30.6
 xmnl ITRK ITRK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* Miller capacitor and its switch, which is also the nulling resistor
-* Cc = 4 pF (44.7 um square) sets K_i = gm1 / (2 Cc) near 2 pi x 3 MHz, so the 1 us load ramp
-* needs about 20 mV of error at VOUT; 6 pF gave 71 mV of undershoot at tt and 4 pF 56 mV
-* (loadstep, tt_27C_1v80). Rz is about 9 kOhm at typical.
-xcc CMP mc sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
-xsc mc calb ITP VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Miller capacitor
+* Cc = 2.5 pF (35.4 um square) sets K_i = gm1 beta / Cc, and the ramp's error at the end of the
+* falling edge, where gm_p is smallest, is about dI/dt / (gm_p K_i). 4 pF gave 77 mV of overshoot
+* at tt and 2.5 pF 60 mV, with the phase margin at ss 10 mA and ff 1 mA unchanged within 1 deg
+* (loadstep and loop, schematic). The bottom plate is on CMP, where M6 drives its 0.24 pF.
+xcc mc CMP sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
+
+* nulling resistor, 7.9 kOhm of poly at tt in series with a wide switch
+* The switch alone (nfet w=1 l=1) was the resistor at first: 13 kOhm at tt but 114 kOhm at
+* ss_n40C_1v62, where its gate drive is 0.84 V, which put the loop's crossover at 20 MHz with -8 deg.
+* 7.9 kOhm gives 50 deg at ss 10 mA on the extracted A1 (10.4 kOhm gave 48).
+xrz mc mz VSS sky130_fd_pr__res_high_po w=0.35 l=7
+xsc mz calb ITP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Cc is shorted in calibration. A floating plate follows CMP's rail-to-rail swing below VSS
 * and turns the open switch on, which leaks the last trial's charge into ITP.
