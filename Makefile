@@ -5,7 +5,7 @@ RTL := rtl/ldo_ctrl.sv
 COSIM_TOP := rtl/ldo_ctrl_cosim.sv
 COSIM_LIB := $(BUILD)/cosim/ldo_ctrl_cosim.so
 
-.PHONY: all cosim layout logic-tb logic-reset logic-powerup synth-check sim test review clean
+.PHONY: all cosim layout layout-png logic-tb logic-reset logic-powerup synth-check sim test review clean
 
 all: cosim
 
@@ -26,6 +26,10 @@ $(COSIM_LIB): $(RTL) $(COSIM_TOP)
 PYTHON_EXE ?= python3
 layout:
 	$(PYTHON_EXE) layout/draw_core.py
+
+# Picture of the drawn core cells, from the GDS of make layout
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_core.py
 
 # Icarus testbenches: sequences, reset test (prints unknown_outputs) and power-up with random states
 logic-tb: TB = ldo_ctrl_tb
@@ -54,6 +58,7 @@ test: cosim layout
 	signoff run signoff/ldo_filter.toml
 	signoff run signoff/ldo_trimdac.toml
 	signoff run signoff/ldo_a1.toml
+	signoff run signoff/ldo_a2.toml
 	signoff run signoff/birate-ldo.toml
 
 # Runs of the Design review table, logs in build/review

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# birate-ldo core layout: ldo_filter, ldo_trimdac and ldo_a1 from primitive layers into build/gds/{cell}.gds
+# birate-ldo core layout: ldo_filter, ldo_trimdac, ldo_a1 and ldo_a2 from primitive layers into build/gds/{cell}.gds
 import os
 import sys
 
@@ -93,38 +93,63 @@ class Cell:
             self.box("lvtn", x - 0.18, y - 0.18, gate_x2 + ext + 0.18, y + w + 0.18)
 
         # source and drain contacts
-        count = max(1, int((w - 0.12 + 0.17) / 0.34 + 1e-6))
-        first = y + (w - (2 * count - 1) * 0.17) / 2
         columns = {"s": gate_x1 - 0.14, "d": gate_x2 + 0.14}
         for column in columns.values():
-            for k in range(count):
-                self.box("licon", column - 0.085, first + 0.34 * k, column + 0.085, first + 0.34 * k + 0.17)
-            bottom, top = min(first - 0.08, y), max(first + 0.34 * (count - 1) + 0.25, y + w)
-            self.box("li", column - 0.085, bottom, column + 0.085, top)
-            mcons = max(1, int((w - 0.17) / 0.36 + 1e-6) + 1)
-            start = y + (w - (mcons * 0.17 + (mcons - 1) * 0.19)) / 2
-            for k in range(mcons):
-                self.box("mcon", column - 0.085, start + 0.36 * k, column + 0.085, start + 0.36 * k + 0.17)
-            self.box("met1", column - 0.13, min(start - 0.06, bottom), column + 0.13,
-                     max(start + 0.36 * (mcons - 1) + 0.23, top))
+            self.contact_column(column, y, w)
+        center, cut = self.gate(gate_x1, gate_x2, y, w, gate, contact)
+        return {"s": columns["s"], "d": columns["d"], "g": (center, cut), "x2": gate_x2 + ext}
 
-        # gate and its contact, 0.3 from the diffusion so its pads clear the source and drain columns
+    def stack(self, x, y, w, lengths, middle=False):
+        """Two gates in series on one diffusion with their contacts below, and a contact between them if middle."""
+        # Without the middle contact the gates are 0.21 apart, the poly spacing, so their two contact
+        # pads clear each other only for lengths of 0.33 or more.
+        ext = 0.29
+        gap = 2 * ext if middle else 0.21
+        first = (x + ext, x + ext + lengths[0])
+        second = (first[1] + gap, first[1] + gap + lengths[1])
+        self.box("diff", x, y, second[1] + ext, y + w)
+        columns = {"s": first[0] - 0.14, "d": second[1] + 0.14}
+        if middle:
+            columns["m"] = first[1] + ext
+        for column in columns.values():
+            self.contact_column(column, y, w)
+        columns["g"] = self.gate(first[0], first[1], y, w, "bottom", True)
+        columns["g2"] = self.gate(second[0], second[1], y, w, "bottom", True)
+        columns["x2"] = second[1] + ext
+        return columns
+
+    def contact_column(self, column, y, w):
+        """Source or drain contacts in a column over the diffusion's height, li and met1 over them."""
+        count = max(1, int((w - 0.12 + 0.17) / 0.34 + 1e-6))
+        first = y + (w - (2 * count - 1) * 0.17) / 2
+        for k in range(count):
+            self.box("licon", column - 0.085, first + 0.34 * k, column + 0.085, first + 0.34 * k + 0.17)
+        bottom, top = min(first - 0.08, y), max(first + 0.34 * (count - 1) + 0.25, y + w)
+        self.box("li", column - 0.085, bottom, column + 0.085, top)
+        mcons = max(1, int((w - 0.17) / 0.36 + 1e-6) + 1)
+        start = y + (w - (mcons * 0.17 + (mcons - 1) * 0.19)) / 2
+        for k in range(mcons):
+            self.box("mcon", column - 0.085, start + 0.36 * k, column + 0.085, start + 0.36 * k + 0.17)
+        self.box("met1", column - 0.13, min(start - 0.06, bottom), column + 0.13,
+                 max(start + 0.36 * (mcons - 1) + 0.23, top))
+
+    def gate(self, gate_x1, gate_x2, y, w, side, contact):
+        """Gate stripe and its contact, 0.3 from the diffusion so its pads clear the source and drain columns."""
         gate_center = (gate_x1 + gate_x2) / 2
-        sign = -1 if gate == "bottom" else 1
-        edge = y if gate == "bottom" else y + w
+        sign = -1 if side == "bottom" else 1
+        edge = y if side == "bottom" else y + w
         cut = edge + sign * (0.3 + 0.085)
-        pad = max(l, 0.33)
+        pad = max(gate_x2 - gate_x1, 0.33)
         self.box("poly", gate_x1, y - 0.13, gate_x2, y + w + 0.13)
         self.box("poly", gate_x1, edge, gate_x2, edge + sign * 0.2)
         self.box("poly", gate_center - pad / 2, edge + sign * 0.2, gate_center + pad / 2, cut + sign * 0.135)
-        if not contact:
-            return {"s": columns["s"], "d": columns["d"], "g": (gate_center, cut), "x2": gate_x2 + ext}
-        self.square("licon", gate_center, cut, 0.17)
-        self.square("npc", gate_center, cut, 0.37)
-        self.box("li", gate_center - 0.125, cut - 0.165, gate_center + 0.125, cut + 0.165)
-        self.square("mcon", gate_center, cut, 0.17)
-        self.square("met1", gate_center, cut, 0.32)
-        return {"s": columns["s"], "d": columns["d"], "g": (gate_center, cut), "x2": gate_x2 + ext}
+        if contact:
+            self.square("licon", gate_center, cut, 0.17)
+            self.square("npc", gate_center, cut, 0.37)
+            self.box("li", gate_center - 0.125, cut - 0.165, gate_center + 0.125, cut + 0.165)
+            self.square("mcon", gate_center, cut, 0.17)
+            self.square("met1", gate_center, cut, 0.32)
+        return gate_center, cut
 
     def tap(self, x1, y1, x2, y2, kind):
         """Well or substrate tap strip with its contacts and li along its long side."""
@@ -262,8 +287,8 @@ def draw_filter(layout, kit):
 
     # buses under the resistor
     bus = {"VFILT": -1.2, "vin_f": -1.8, "VOUT": -2.4}
-    top.wire("met2", [(0.0, bus["vin_f"]), (14.08, bus["vin_f"])])
-    top.wire("met2", [(3.15, bus["VOUT"]), (6.65, bus["VOUT"])])
+    top.wire("met2", [(0.0, bus["vin_f"]), (7.08, bus["vin_f"])])
+    top.wire("met2", [(3.15, bus["VOUT"]), (14.08, bus["VOUT"])])
     top.wire("met2", [(10.15, bus["VFILT"]), (62.25, bus["VFILT"])])
     top.wire("met1", [(0.0, 1.08), (0.0, bus["vin_f"])])
     top.via(0.0, bus["vin_f"], "met1", "met2")
@@ -272,9 +297,9 @@ def draw_filter(layout, kit):
     top.box("met4", 61.5, bus["VFILT"] - 0.3, 63.0, 66.0)
     top.via(62.25, bus["VFILT"], "met2", "met4")
 
-    # isolation switch (EN) and preset switch (PRESET), each with its inverter
+    # isolation switch (EN), and the preset switch (PRESET) from VOUT past it, each with its inverter
     vin_e = switch_pair(top, kit, 4.0, 0.42, "VOUT", "vin_f", bus, "EN")
-    vin_p = switch_pair(top, kit, 11.0, 2.0, "VFILT", "vin_f", bus, "PRESET")
+    vin_p = switch_pair(top, kit, 11.0, 2.0, "VFILT", "VOUT", bus, "PRESET")
 
     # supplies: VSS rail joined and taken up to the capacitor plate, VIN joined on met3
     top.box("met1", 5.84, -12.24, 9.0, -11.76)
@@ -471,7 +496,7 @@ A1_ROWS = [
                          ("xc3", "ITN", "VCN", "a3", 3, 1, 2), ("xc4", "ITP", "VCN", "a4", 3, 1, 2),
                          ("xc3", "ITN", "VCN", "a3", 3, 1, 1),
                          ("xml", "s6", "ITRK", "VSS", 3.75, 1, 4), ("xmnl", "ITRK", "ITRK", "VSS", 0.5, 1, 1),
-                         ("xdcn", "VCN", "VCN", "VSS", 0.5, 4, 1), ("xsc", "mc", "calb", "ITP", 1, 1, 1),
+                         ("xdcn", "VCN", "VCN", "VSS", 0.5, 4, 1), ("xsc", "mz", "calb", "ITP", 2, 0.15, 2),
                          ("xson", "CMP", "con", "GATE", 2.5, 0.15, 2), ("xccn", "mc", "CAL", "CMP", 0.42, 0.15, 1),
                          ("xclx", "ITP", "enb", "VSS", 0.42, 0.15, 1), ("xcll", "ITRK", "enb", "VSS", 0.42, 0.15, 1),
                          ("xsfn", "VFB", "calb", "inp", 2, 0.15, 1), ("xsrn", "VREF", "CAL", "inp", 2, 0.15, 1),
@@ -499,9 +524,10 @@ A1_GATES = [
 PIN_PLACES = {"sky130_fd_sc_hd__inv_1": {"A": (0.445, 1.19), "Y": (0.905, 1.85)},
               "sky130_fd_sc_hd__nor2_1": {"B": (0.26, 1.2), "Y": (0.68, 0.575), "A": (1.12, 1.2)}}
 A1_NETS = ["VIN", "VSS", "EN", "CAL", "EQ", "VFB", "VREF", "VRS", "GATE", "CMP", "IB", "ITP", "ITN", "ITRK",
-           "enb", "calb", "eqb", "con", "conb", "tail", "inp", "s6", "mc", "a3", "a4", "VCN"]
+           "enb", "calb", "eqb", "con", "conb", "tail", "inp", "s6", "mc", "a3", "a4", "VCN", "mz"]
 A1_PORTS = A1_NETS[:14]
-MILLER_SIDE = 44.7
+MILLER_SIDE = 35.4
+NULLING_LENGTH = 7.0
 
 
 def channel(top, tracks, y0, trunk, layer="met2"):
@@ -514,15 +540,25 @@ def channel(top, tracks, y0, trunk, layer="met2"):
     return places
 
 
-def device_row(top, y0, row, trunk, spans):
-    """One row of finger transistors: gate tracks below, tap, devices, source and drain tracks above."""
-    kind, body, lvt, devices = row
+def device_row(top, y0, row, trunk, spans, left=0.0):
+    """One row of finger transistors from x = left: gate tracks below, tap, devices, source and drain tracks above."""
+    kind, body, lvt, devices = row[:4]
+    # An optional fifth entry puts these nets first in their channels, in its order, to keep nets
+    # that swing in opposite senses off neighbouring tracks. The rest follow in name order.
+    first = row[4] if len(row) > 4 else []
+
+    def ordered(nets):
+        return sorted(nets, key=lambda net: (first.index(net) if net in first else len(first), net))
+
     fingers = []
-    for name, drain, gate, source, width, length, count in devices:
+    for device in devices:
+        drain, gate, source, width, length, count = device[1:7]
+        middle = device[7] if len(device) > 7 else None
         for _ in range(count):
-            fingers.append((drain, gate, source, width, length))
-    gates = sorted({finger[1] for finger in fingers})
-    sides = sorted({finger[0] for finger in fingers} | {finger[2] for finger in fingers} | {body})
+            fingers.append((drain, gate, source, width, length, middle))
+    gates = ordered({net for finger in fingers for net in (finger[1] if isinstance(finger[1], tuple) else [finger[1]])})
+    sides = ordered({finger[0] for finger in fingers} | {finger[2] for finger in fingers}
+                    | {finger[5] for finger in fingers if finger[5]} | {body})
     height = max(finger[3] for finger in fingers)
 
     gate_y = channel(top, gates, y0, trunk)
@@ -531,13 +567,21 @@ def device_row(top, y0, row, trunk, spans):
     for net, y in list(gate_y.items()) + list(side_y.items()):
         spans.setdefault((net, y), [trunk[net], trunk[net]])
 
-    x = 0.0
-    for drain, gate, source, width, length in fingers:
-        device = top.mos(x, y_device, width, length, kind, implant=False)
-        top.wire("met1", [device["g"], (device["g"][0], gate_y[gate])])
-        top.via(device["g"][0], gate_y[gate], "met1", "met2")
-        spans[(gate, gate_y[gate])][0] = min(spans[(gate, gate_y[gate])][0], device["g"][0])
-        for side, net in (("s", source), ("d", drain)):
+    x = left
+    for drain, gate, source, width, length, middle in fingers:
+        if isinstance(gate, tuple):
+            device = top.stack(x, y_device, width, length, middle is not None)
+            contacts = [(device["g"], gate[0]), (device["g2"], gate[1])]
+        else:
+            device = top.mos(x, y_device, width, length, kind, implant=False)
+            contacts = [(device["g"], gate)]
+        for place, net in contacts:
+            top.wire("met1", [place, (place[0], gate_y[net])])
+            top.via(place[0], gate_y[net], "met1", "met2")
+            spans[(net, gate_y[net])][0] = min(spans[(net, gate_y[net])][0], place[0])
+        for side, net in (("s", source), ("d", drain), ("m", middle)):
+            if net is None:
+                continue
             top.wire("met1", [(device[side], y_device + width / 2), (device[side], side_y[net])])
             top.via(device[side], side_y[net], "met1", "met2")
             spans[(net, side_y[net])][0] = min(spans[(net, side_y[net])][0], device[side])
@@ -546,33 +590,45 @@ def device_row(top, y0, row, trunk, spans):
 
     # One implant over the row: fingers 0.5 um apart would leave gaps under the 0.38 um implant spacing.
     implant = "psdm" if kind == "p" else "nsdm"
-    top.box(implant, -0.125, y_device - 0.125, right + 0.125, y_device + height + 0.125)
+    top.box(implant, left - 0.125, y_device - 0.125, right + 0.125, y_device + height + 0.125)
     if lvt:
-        top.box("lvtn", -0.18, y_device - 0.18, right + 0.18, y_device + height + 0.18)
-    top.tap(-1.2, y_device - 1.3, right, y_device - 0.89, "n" if kind == "p" else "p")
-    top.via(-1.0, y_device - 1.095, "li", "met1")
-    top.wire("met1", [(-1.0, y_device - 1.095), (-1.0, side_y[body])])
-    top.via(-1.0, side_y[body], "met1", "met2")
-    spans[(body, side_y[body])][0] = min(spans[(body, side_y[body])][0], -1.0)
+        top.box("lvtn", left - 0.18, y_device - 0.18, right + 0.18, y_device + height + 0.18)
+    top.tap(left - 1.2, y_device - 1.3, right, y_device - 0.89, "n" if kind == "p" else "p")
+    top.via(left - 1.0, y_device - 1.095, "li", "met1")
+    top.wire("met1", [(left - 1.0, y_device - 1.095), (left - 1.0, side_y[body])])
+    top.via(left - 1.0, side_y[body], "met1", "met2")
+    spans[(body, side_y[body])][0] = min(spans[(body, side_y[body])][0], left - 1.0)
     if kind == "p":
-        top.box("nwell", -1.5, y_device - 1.55, right + 0.4, y_device + height + 0.3)
+        top.box("nwell", left - 1.5, y_device - 1.55, right + 0.4, y_device + height + 0.3)
     return max(side_y.values()) + 1.6
 
 
 def row_width(row):
-    return sum((0.58 + length + 0.5) * count for _, _, _, _, _, length, count in row[3]) - 0.5
+    total = -0.5
+    for device in row[3]:
+        length, count = device[5:7]
+        if isinstance(length, tuple):
+            gap = 0.58 if len(device) > 7 and device[7] else 0.21
+            total += (0.58 + sum(length) + gap + 0.5) * count
+        else:
+            total += (0.58 + length + 0.5) * count
+    return total
 
 
-def draw_a1(layout, kit):
-    top = Cell(layout, "ldo_a1")
-    width = max(row_width(row) for row in A1_ROWS) + 2.0
-    trunk = {net: width + 0.9 * index for index, net in enumerate(A1_NETS)}
+def draw_rows(top, kit, rows, gates, nets, flush=False, track=WIDTH["met2"]):
+    """Device rows, then the kit gates above, every net on tracks out to its met3 trunk on the right.
+
+    With flush, every row ends next to the trunks, so that short rows get short tracks. The met2 tracks
+    are track wide. Returns the trunks' x, the span of each trunk and the top of the last tracks.
+    """
+    width = max(row_width(row) for row in rows) + 2.0
+    trunk = {net: width + 0.9 * index for index, net in enumerate(nets)}
     spans = {}
 
     # transistor rows
     y = 0.0
-    for row in A1_ROWS:
-        y = device_row(top, y, row, trunk, spans)
+    for row in rows:
+        y = device_row(top, y, row, trunk, spans, width - 2.0 - row_width(row) if flush else 0.0)
 
     # kit gates, pins up to met1 tracks on met2 over the supply rail
     base = y + 0.5
@@ -580,15 +636,15 @@ def draw_a1(layout, kit):
     pins = []
     top.place(kit["sky130_fd_sc_hd__tapvpwrvgnd_1"], x, base)
     x += 0.46
-    for name, connections in A1_GATES:
+    for name, connections in gates:
         top.place(kit[name], x, base)
         for pin, net in connections:
             px, py = PIN_PLACES[name][pin]
             top.kit_pin(x + px, base + py)
             pins.append((x + px, base + py, net))
         x += 1.38
-    nets = sorted({net for _, _, net in pins})
-    track_y = channel(top, nets, base + 3.6, trunk, "met1")
+    names = sorted({net for _, _, net in pins})
+    track_y = channel(top, names, base + 3.6, trunk, "met1")
     for px, py, net in pins:
         top.wire("met2", [(px, py), (px, track_y[net])], 0.2)
         top.via(px, track_y[net], "met1", "met2")
@@ -601,31 +657,126 @@ def draw_a1(layout, kit):
     spans.setdefault(("VIN", base + 2.72), [trunk["VIN"], trunk["VIN"]])
     spans.setdefault(("VSS", base), [trunk["VSS"], trunk["VSS"]])
 
-    # tracks and trunks
+    # tracks and the reach of each trunk
     for (net, y_track), (start, end) in spans.items():
         layer = "met1" if y_track >= base + 3.5 else "met2"
         if end > start:
-            top.wire(layer, [(start, y_track), (end, y_track)], WIDTH[layer] if layer == "met2" else 0.26)
+            top.wire(layer, [(start, y_track), (end, y_track)], track if layer == "met2" else 0.26)
     reach = {}
     for (net, y_track) in spans:
         low, high = reach.get(net, (y_track, y_track))
         reach[net] = (min(low, y_track), max(high, y_track))
-    top_y = track_y[nets[-1]] + 1.0
+    return trunk, reach, track_y[names[-1]] + 1.0
 
-    # Miller capacitor: the CMP top plate comes down on met4, the mc plate sits on its own trunk
-    plate = MILLER_SIDE + 2.0
-    plate_x = trunk["mc"] + 0.8 - plate
-    plate_y = top_y + 2.0
-    reach["mc"] = (reach["mc"][0], plate_y + 1.0)
-    reach["CMP"] = (reach["CMP"][0], plate_y - 1.6)
-    top.box("met3", plate_x, plate_y, plate_x + plate, plate_y + plate)
-    top.mim(plate_x + 1.0, plate_y + 1.0, MILLER_SIDE)
-    top.via(trunk["CMP"], plate_y - 1.6, "met3", "met4")
-    top.box("met4", trunk["CMP"] - 0.3, plate_y - 1.9, trunk["CMP"] + 0.3, plate_y + 2.0)
+
+def draw_trunks(top, trunk, reach, ports):
     for net, (low, high) in reach.items():
         top.wire("met3", [(trunk[net], low), (trunk[net], high)])
-        if net in A1_PORTS:
+        if net in ports:
             top.label("met3", trunk[net], low, net, 0.3)
+
+
+def draw_a1(layout, kit):
+    top = Cell(layout, "ldo_a1")
+    trunk, reach, top_y = draw_rows(top, kit, A1_ROWS, A1_GATES, A1_NETS)
+
+    # Miller capacitor: the met3 bottom plate sits on the CMP trunk, the mc top plate comes down on met4
+    plate = MILLER_SIDE + 2.0
+    plate_x = trunk["mc"] + 2.8 - plate
+    plate_y = top_y + 2.0
+    reach["CMP"] = (reach["CMP"][0], plate_y + 1.0)
+    reach["mc"] = (reach["mc"][0], plate_y - 1.6)
+    top.box("met3", plate_x, plate_y, plate_x + plate, plate_y + plate)
+    top.mim(plate_x + 1.0, plate_y + 1.0, MILLER_SIDE)
+    top.via(trunk["mc"], plate_y - 1.6, "met3", "met4")
+    top.box("met4", trunk["mc"] - 0.3, plate_y - 1.9, trunk["mc"] + 0.3, plate_y + 2.0)
+
+    # nulling resistor right of the trunks: mz on met2 to its trunk, mc on met4 into the top plate
+    bar_x, bar_y = trunk["mz"] + 2.0, plate_y
+    bar_top = bar_y + 2.08 + NULLING_LENGTH + 2.08
+    top.resistor_bar(bar_x, bar_y, NULLING_LENGTH)
+    top.box("rpm", bar_x - 0.635, bar_y - 0.2, bar_x + 0.635, bar_top + 0.2)
+    top.box("psdm", bar_x - 0.285, bar_y - 0.11, bar_x + 0.285, bar_top + 0.11)
+    top.box("npc", bar_x - 0.27, bar_y - 0.095, bar_x + 0.27, bar_top + 0.095)
+    top.via(bar_x, bar_y + 1.08, "met1", "met2")
+    top.wire("met2", [(trunk["mz"], bar_y + 1.08), (bar_x, bar_y + 1.08)])
+    top.via(trunk["mz"], bar_y + 1.08, "met2", "met3")
+    reach["mz"] = (reach["mz"][0], bar_y + 1.08)
+    top.via(bar_x, bar_top - 1.08, "met1", "met4")
+    top.wire("met4", [(trunk["mc"], bar_top - 1.08), (bar_x, bar_top - 1.08)])
+    draw_trunks(top, trunk, reach, A1_PORTS)
+    return top
+
+
+# ldo_a2 rows, bottom to top, in the form of A1_ROWS, with the channel order where it matters. A cascode
+# and its main device are one stack, given as (name, drain, (gate, cascode gate), source, w, (l, l), fingers,
+# node between), whose node between has no contact where it is None.
+def a2_dummy(body, width, length):
+    return ("dummy", body, body, body, width, length, 1)
+
+
+def a2_stack_dummy(width):
+    return ("dummy", "VIN", ("VIN", "VIN"), "VIN", width, (0.5, 0.5), 1, "VIN")
+
+
+def a2_output(index):
+    return ("xop%d" % index, "GATE", ("d1", "cp"), "VIN", 2, (0.5, 0.5), 1, "opm")
+
+
+A2_ROWS = [
+    # cascode bias diodes and the switches of the bias cut-off
+    ("p", "VIN", True, [("xmcp", "cp", "cp", "VIN", 0.42, 4, 1), ("xswp", "pb", "enb", "IB", 1, 0.35, 1)]),
+    ("n", "VSS", False, [("xmcn", "cn", "cn", "VSS", 0.42, 8, 1), ("xmcs", "cp", "cn", "VSS", 0.42, 8, 1),
+                         ("xswn", "pb", "EN", "IB", 1, 0.15, 1), ("xoffcn", "cn", "enb", "VSS", 0.42, 0.15, 1)]),
+    # bias diode and sources in common centroid over two rows
+    ("p", "VIN", True, [a2_dummy("VIN", 1, 4)]
+     + [("xmb0", "pb", "pb", "VIN", 1, 4, 1), ("xmpc1", "yb", "pb", "VIN", 1, 4, 1),
+        ("xmpa1", "ya", "pb", "VIN", 1, 4, 1)]
+     + [a2_dummy("VIN", 1, 4)], ["ya", "VIN", "yb"]),
+    ("p", "VIN", True, [a2_dummy("VIN", 1, 4)]
+     + [("xmpn", "cn", "pb", "VIN", 1, 4, 1), ("xmpa2", "ya", "pb", "VIN", 1, 4, 1),
+        ("xmpc2", "yb", "pb", "VIN", 1, 4, 1)]
+     + [a2_dummy("VIN", 1, 4)], ["ya", "VIN", "yb"]),
+    # followers and their limiters
+    ("n", "VSS", False, [a2_dummy("VSS", 2, 0.5), ("xla", "fa", "cn", "VSS", 4, 0.5, 1),
+                         ("xmb", "sa", "ya", "fa", 2, 0.5, 1), ("xmd", "sb", "yb", "fc", 2, 0.5, 1),
+                         ("xlc", "fc", "cn", "VSS", 4, 0.5, 1), a2_dummy("VSS", 2, 0.5)], ["ya", "cn", "yb"]),
+    # input devices in common centroid
+    ("n", "VSS", False, [a2_dummy("VSS", 2, 1)]
+     + [("xma1", "ya", "VN", "sa", 2, 1, 1), ("xm1a", "d1", "VP", "sa", 2, 1, 1),
+        ("xmc1", "yb", "VP", "sb", 2, 1, 1), ("xm2a", "d2", "VN", "sb", 2, 1, 1),
+        ("xm2b", "d2", "VN", "sb", 2, 1, 1), ("xmc2", "yb", "VP", "sb", 2, 1, 1),
+        ("xm1b", "d1", "VP", "sa", 2, 1, 1), ("xma2", "ya", "VN", "sa", 2, 1, 1)]
+     + [a2_dummy("VSS", 2, 1)], ["d1", "yb", "VSS", "d2", "sb", "ya", "sa"]),
+    # power-down pulls, the only standard-threshold pfets, between the input devices and the mirrors
+    ("p", "VIN", False, [("xoffpb", "pb", "EN", "VIN", 0.42, 0.15, 1), ("xoffcp", "cp", "EN", "VIN", 0.42, 0.15, 1),
+                         ("xoffd1", "d1", "EN", "VIN", 0.42, 0.15, 1), ("xoffd2", "d2", "EN", "VIN", 0.42, 0.15, 1)],
+     ["d1", "VIN", "d2"]),
+    # nmos output units round their mirror
+    ("n", "VSS", False, [a2_dummy("VSS", 1.5, 0.5), ("xon1", "GATE", "n8", "VSS", 1.5, 0.5, 1),
+                         ("xon2", "GATE", "n8", "VSS", 1.5, 0.5, 1),
+                         ("xm8", "n8", ("n8", "cn"), "VSS", 1.62, (0.5, 0.5), 1, None),
+                         ("xon3", "GATE", "n8", "VSS", 1.5, 0.5, 1), a2_dummy("VSS", 1.5, 0.5),
+                         ("xoffn8", "n8", "enb", "VSS", 0.42, 0.15, 1)]),
+    # pmos output units interleaved with both diodes and M7
+    ("p", "VIN", True, [a2_stack_dummy(2), a2_output(1), ("xd2", "d2", ("d2", "cp"), "VIN", 2.26, (0.5, 0.5), 1, None),
+                        a2_output(2), ("xd1", "d1", ("d1", "cp"), "VIN", 2.26, (0.5, 0.5), 1, None),
+                        ("xm7", "n8", ("d2", "cp"), "VIN", 2.26, (0.5, 0.5), 1, None), a2_output(3), a2_stack_dummy(2)],
+     ["d1", "n8", "opm", "VIN", "d2", "GATE", "cp"]),
+]
+A2_GATES = [("sky130_fd_sc_hd__inv_1", [("A", "EN"), ("Y", "enb")])]
+# The fast nets take the trunks nearest the rows. With VP rising, d1, n8 and yb fall while d2, GATE, ya
+# and sb rise, so no two nets of opposite sense are neighbours, here or in the channels.
+A2_NETS = ["d1", "n8", "VIN", "d2", "GATE", "VSS", "yb", "opm", "ya", "sa", "sb", "VP", "fa", "fc", "VN", "EN", "IB",
+           "enb", "pb", "cp", "cn"]
+A2_PORTS = ["VIN", "VSS", "EN", "VP", "VN", "GATE", "IB"]
+
+
+def draw_a2(layout, kit):
+    top = Cell(layout, "ldo_a2")
+    # Tracks at the minimum met2 width take about a tenth off the wiring of the fast nets.
+    trunk, reach, _ = draw_rows(top, kit, A2_ROWS, A2_GATES, A2_NETS, flush=True, track=0.14)
+    draw_trunks(top, trunk, reach, A2_PORTS)
     return top
 
 
@@ -633,7 +784,7 @@ def main():
     os.makedirs(OUT, exist_ok=True)
     library = db.Layout()
     library.read(KIT_CELLS)
-    for draw in (draw_filter, draw_trimdac, draw_a1):
+    for draw in (draw_filter, draw_trimdac, draw_a1, draw_a2):
         layout = db.Layout()
         layout.dbu = 0.001
         kit = {name: kit_cell(layout, library, name)

@@ -90,23 +90,4 @@ xop3 opm d1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 xopc3 GATE cp opm VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xon3 GATE n8 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* wire load estimates
-cw_pb pb VSS 3f
-cw_cp cp VSS 2f
-cw_cn cn VSS 3f
-cw_ya ya VSS 2f
-cw_yb yb VSS 2f
-cw_sa sa VSS 3f
-cw_sb sb VSS 3f
-cw_fa fa VSS 2f
-cw_fc fc VSS 2f
-cw_d1 d1 VSS 5f
-cw_d1m d1m VSS 1f
-cw_d2 d2 VSS 2f
-cw_d2m d2m VSS 1f
-cw_m7m m7m VSS 1f
-cw_n8 n8 VSS 4f
-cw_n8m n8m VSS 1f
-cw_opm opm VSS 3f
-cw_enb enb VSS 3f
 .ends ldo_a2
