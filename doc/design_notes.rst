@@ -363,15 +363,46 @@ pole.
 Rz is now a poly resistor in series with a wide switch (w=4 l=0.15). With 10.4 kOhm the
 schematic loop gave 57.6 degrees at ss and 10 mA, 52.7 degrees at ff and 1 mA and every other
 point of the three corners 64 degrees or more. With 8, 12.5 and 16 kOhm the ss 10 mA margin was 61,
-54 and 48 degrees and the load step moved by about 1 mV, so Rz only sets the margin. The extracted
-A1 took 7 to 10 degrees off at ss 10 mA (47.9 degrees with 10.4 kOhm), so Rz is 7.9 kOhm
-(res_high_po w=0.35 l=7), which gave 50.1 degrees there and 48.7 degrees at ff 1 mA on the
-extracted A1 with A2 still a schematic.
+54 and 48 degrees and the load step moved by about 1 mV, so Rz only sets the margin.
+
+The extracted core lost more. With A1 drawn the ss 10 mA margin fell to 47.9 degrees (10.4 kOhm),
+and with A2 drawn as well the ff 1 mA margin fell to 44.7 degrees with 7.9 kOhm. At ff and 1 mA the
+crossover is A2's flat path over the output capacitor, k gm_p / (2 pi Co), while at ss and 10 mA it
+is A1's flat path above the output pole, so Co moves the two points in opposite directions and Rz
+only the second. On the extracted core:
+
+=========================  ================  ==================  ===================
+Rz, Co                     ff 1 mA (deg)     ss 10 mA (deg)      tt no load (deg)
+=========================  ================  ==================  ===================
+7.9 kOhm, 200 pF           44.7              47.0                43.4
+7.9 kOhm, 254 pF           49.8              43.3                39.4
+6.0 kOhm, 254 pF           50.6              45.2                38.4
+3.9 kOhm, 227 pF           49.1              48.7                39.2
+3.9 kOhm, 236 pF           49.9              48.1                38.6
+=========================  ================  ==================  ===================
+
+Rz is 3.9 kOhm (res_high_po w=0.35 l=3) and Co 236 pF (130 units). The whole sweep of the loop
+bench then gives at least 48.1 degrees at 0.1 to 10 mA, 37.8 degrees with no external load
+(ss_n40C_1v62) and 12.3 dB of gain margin or more.
 
 The overshoot, 77 mV at tt on the schematic, did not move with Rz. It is set by the falling
 ramp's error at its end, about dI/dt / (gm_p K_i), where gm_p is smallest. Cc of 3.5, 3 and 2.5 pF
 gave 72, 66 and 60 mV of overshoot at tt (73, 67 and 60 mV at ss) and left the margins at ss 10 mA
 and ff 1 mA within 1 degree. Cc is now 2.5 pF. The margin with no external load fell from 50 to
-40 degrees at tt and stays at 39 degrees at ss (schematic). On the extracted A1 the load step read
-53, 62 and 36 mV of undershoot and 64, 70 and 47 mV of overshoot at tt, ss and ff. The capacitor's bottom plate was moved from the
+40 degrees at tt and stays at 39 degrees at ss (schematic). With the final Rz and Co on the
+extracted A1, A2, filter and DAC the load step reads 54, 65 and 36 mV of undershoot and 65, 71 and
+48 mV of overshoot at tt, ss and ff. The capacitor's bottom plate was moved from the
 Rz side (mc) to CMP, since the drawn plate puts 0.24 pF on whichever node it sits.
+
+A second operating point with VOUT at VIN (open)
+------------------------------------------------
+
+With the extracted A2 the loadstep bench at ff_105C_1v98 started from VOUT = 1.96 V and the gate
+at 1.26 V. A DC sweep of A2's common input (VP = VN, gate held at 0.8 V, ff_105C_1v98, extracted,
+1.05 uA bias) gives a sink current of 0.8 uA at 1.2 V, 4.4 uA at 1.5 V, 38 uA at 1.7 V and 136 uA
+at 1.9 V. Above about 1.3 V the input followers leave their range, each input device runs at its
+limiter's current, and the uncascoded nmos output units take more of it than the cascoded pmos
+units. Once VOUT is above about 1.55 V, A2 sinks more than A1's I6 can source, so the gate stays low
+and VOUT stays at VIN. The benches that start from an operating point (loadstep, psrr, noise and
+loop) now set a nodeset at 1.2 V. The state itself stays: a start that carries VOUT above about
+1.5 V can end in it, which is one candidate for the soft-enable failure at ff_105C_1v98.

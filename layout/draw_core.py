@@ -527,7 +527,7 @@ A1_NETS = ["VIN", "VSS", "EN", "CAL", "EQ", "VFB", "VREF", "VRS", "GATE", "CMP",
            "enb", "calb", "eqb", "con", "conb", "tail", "inp", "s6", "mc", "a3", "a4", "VCN", "mz"]
 A1_PORTS = A1_NETS[:14]
 MILLER_SIDE = 35.4
-NULLING_LENGTH = 7.0
+NULLING_LENGTH = 3.0
 
 
 def channel(top, tracks, y0, trunk, layer="met2"):
