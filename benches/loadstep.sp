@@ -14,8 +14,8 @@ xdut vin 0 vref vout tb_ready code={code}
 rload vout 0 2.4k
 iload vout 0 pwl(0 0 20u 0 21u 9.5m 40u 9.5m 41u 0)
 
-* The regulated state: with both inputs near VIN, A2 sinks more than A1's I6 and VOUT = VIN is a
-* second operating point (a2 input sweep, ff_105C_1v98)
+* The regulated state as the first guess. Before A2's sink was cascoded, VOUT = VIN was a second
+* operating point, and the solver found it at ff_105C_1v98.
 .nodeset v(vout)=1.2
 
 .control

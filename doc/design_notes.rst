@@ -381,9 +381,20 @@ Rz, Co                     ff 1 mA (deg)     ss 10 mA (deg)      tt no load (deg
 3.9 kOhm, 236 pF           49.9              48.1                38.6
 =========================  ================  ==================  ===================
 
-Rz is 3.9 kOhm (res_high_po w=0.35 l=3) and Co 236 pF (130 units). The whole sweep of the loop
-bench then gives at least 48.1 degrees at 0.1 to 10 mA, 37.8 degrees with no external load
-(ss_n40C_1v62) and 12.3 dB of gain margin or more.
+With 3.9 kOhm and 236 pF the whole sweep gave at least 48.1 degrees at 0.1 to 10 mA. The cascoded
+A2 sink (below) then moved ff 1 mA to 53.7 degrees and ss 10 mA to 45.7 degrees, and the final
+choice was made again with it:
+
+=========================  ================  ==================  ===================
+Rz, Co (cascoded sink)     ff 1 mA (deg)     ss 10 mA (deg)      ss no load (deg)
+=========================  ================  ==================  ===================
+3.9 kOhm, 236 pF           53.7              45.7                33.9
+3.0 kOhm, 236 pF           54.1              46.7                34.0
+3.0 kOhm, 200 pF           50.9              49.2                31.3
+3.0 kOhm, 218 pF           52.6              47.8                32.7
+=========================  ================  ==================  ===================
+
+Rz is 3 kOhm (res_high_po w=0.35 l=2) and Co 218 pF (120 units).
 
 The overshoot, 77 mV at tt on the schematic, did not move with Rz. It is set by the falling
 ramp's error at its end, about dI/dt / (gm_p K_i), where gm_p is smallest. Cc of 3.5, 3 and 2.5 pF
@@ -394,8 +405,8 @@ extracted A1, A2, filter and DAC the load step reads 54, 65 and 36 mV of undersh
 48 mV of overshoot at tt, ss and ff. The capacitor's bottom plate was moved from the
 Rz side (mc) to CMP, since the drawn plate puts 0.24 pF on whichever node it sits.
 
-A second operating point with VOUT at VIN (open)
-------------------------------------------------
+A second operating point with VOUT at VIN
+-----------------------------------------
 
 With the extracted A2 the loadstep bench at ff_105C_1v98 started from VOUT = 1.96 V and the gate
 at 1.26 V. A DC sweep of A2's common input (VP = VN, gate held at 0.8 V, ff_105C_1v98, extracted,
@@ -404,5 +415,8 @@ at 1.9 V. Above about 1.3 V the input followers leave their range, each input de
 limiter's current, and the uncascoded nmos output units take more of it than the cascoded pmos
 units. Once VOUT is above about 1.55 V, A2 sinks more than A1's I6 can source, so the gate stays low
 and VOUT stays at VIN. The benches that start from an operating point (loadstep, psrr, noise and
-loop) now set a nodeset at 1.2 V. The state itself stays: a start that carries VOUT above about
-1.5 V can end in it, which is one candidate for the soft-enable failure at ff_105C_1v98.
+loop) now set a nodeset at 1.2 V.
+
+The nmos output units now have cascodes on cn, like the pmos units. The same sweep on the schematic
+then gives at most 1.2 uA of sink from 1.0 to 1.9 V, and the output current at 1.2 V falls from
+0.82 to 0.02 uA. On the extracted core the loadstep bench reads the same figures within 2 mV.

@@ -527,7 +527,7 @@ A1_NETS = ["VIN", "VSS", "EN", "CAL", "EQ", "VFB", "VREF", "VRS", "GATE", "CMP",
            "enb", "calb", "eqb", "con", "conb", "tail", "inp", "s6", "mc", "a3", "a4", "VCN", "mz"]
 A1_PORTS = A1_NETS[:14]
 MILLER_SIDE = 35.4
-NULLING_LENGTH = 3.0
+NULLING_LENGTH = 2.0
 
 
 def channel(top, tracks, y0, trunk, layer="met2"):
@@ -753,10 +753,10 @@ A2_ROWS = [
                          ("xoffd1", "d1", "EN", "VIN", 0.42, 0.15, 1), ("xoffd2", "d2", "EN", "VIN", 0.42, 0.15, 1)],
      ["d1", "VIN", "d2"]),
     # nmos output units round their mirror
-    ("n", "VSS", False, [a2_dummy("VSS", 1.5, 0.5), ("xon1", "GATE", "n8", "VSS", 1.5, 0.5, 1),
-                         ("xon2", "GATE", "n8", "VSS", 1.5, 0.5, 1),
+    ("n", "VSS", False, [a2_dummy("VSS", 1.5, 0.5), ("xon1", "GATE", ("n8", "cn"), "VSS", 1.5, (0.5, 0.5), 1, None),
+                         ("xon2", "GATE", ("n8", "cn"), "VSS", 1.5, (0.5, 0.5), 1, None),
                          ("xm8", "n8", ("n8", "cn"), "VSS", 1.62, (0.5, 0.5), 1, None),
-                         ("xon3", "GATE", "n8", "VSS", 1.5, 0.5, 1), a2_dummy("VSS", 1.5, 0.5),
+                         ("xon3", "GATE", ("n8", "cn"), "VSS", 1.5, (0.5, 0.5), 1, None), a2_dummy("VSS", 1.5, 0.5),
                          ("xoffn8", "n8", "enb", "VSS", 0.42, 0.15, 1)]),
     # pmos output units interleaved with both diodes and M7
     ("p", "VIN", True, [a2_stack_dummy(2), a2_output(1), ("xd2", "d2", ("d2", "cp"), "VIN", 2.26, (0.5, 0.5), 1, None),

@@ -77,17 +77,23 @@ xm8 n8m n8 VSS VSS sky130_fd_pr__nfet_01v8 w=1.62 l=0.5 ad=0.47 as=0.47 pd=3.82 
 xm8c n8 cn n8m VSS sky130_fd_pr__nfet_01v8 w=1.62 l=0.5 ad=0.47 as=0.47 pd=3.82 ps=3.82
 
 * output units, one pmos and one nmos with their cascodes each
+* Without the nmos cascodes both inputs near VIN put each input device at its limiter's current and
+* the nmos units took more of it than the cascoded pmos units: 38 uA of sink at 1.7 V and 136 uA at
+* 1.9 V (ff_105C_1v98), more than A1's I6, so VOUT = VIN held. Cascoded, the sink stays near 1 uA.
 * 2.21 uA a unit at tt, opm 1.33 V
 xop1 opm d1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xopc1 GATE cp opm VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xon1 GATE n8 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xon1 onm1 n8 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xonc1 GATE cn onm1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 xop2 opm d1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xopc2 GATE cp opm VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xon2 GATE n8 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xon2 onm2 n8 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xonc2 GATE cn onm2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 xop3 opm d1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xopc3 GATE cp opm VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xon3 GATE n8 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xon3 onm3 n8 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xonc3 GATE cn onm3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .ends ldo_a2

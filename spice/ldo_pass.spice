@@ -44,11 +44,12 @@ xmdiv r2h EN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.
 xrbl VOUT rbl VSS sky130_fd_pr__res_high_po w=2 l=5.4
 xmbl rbl BLEED VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* output capacitor, 130 x 30 um x 30 um = 236 pF
-* 200 pF left 44.7 deg at ff 1 mA on the extracted core, where A2's flat path crosses at
-* k gm_p / (2 pi Co); 236 pF gives about 50 deg there, at the cost of a lower output pole at
-* ss 10 mA, which the smaller Rz of A1 makes up
-xco VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=130
+* output capacitor, 120 x 30 um x 30 um = 218 pF
+* At ff 1 mA A2's flat path crosses at k gm_p / (2 pi Co), at ss 10 mA A1's flat path crosses
+* above the output pole, so Co trades one margin for the other (extracted core: 200 pF gave
+* 50.9 and 49.2 deg, 218 pF 52.6 and 47.8 deg, 236 pF 54.1 and 46.7 deg); 218 pF also keeps
+* 32 deg with no external load at ss
+xco VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=120
 
 * wire load estimates
 cw_gate GATE VSS 20f
