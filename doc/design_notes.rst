@@ -285,6 +285,10 @@ area cut the sigma only to 1.85 uA and raised the phase lag at 20 MHz from 14.7 
 at ff_105C_1v98, so they did not go in. A larger sink path that stays wideband needs more
 current than A2's 25 uA.
 
+With the nmos output units cascoded (see the second operating point below) the same bench reads a
+sigma of 1.22 uA on the extracted A2 (30 samples, tt_27C_1v80), from -2.60 to 2.03 uA. That is
+still above the 0.5 uA target.
+
 A2 follower gates held low in power-down
 ----------------------------------------
 
