@@ -225,24 +225,26 @@ def inverter_unit(top, kit, x, y):
     return a, out
 
 
-def switch_pair(top, kit, x, width, left, right, bus, port=None):
-    """Transmission gate of an nfet and a pfet under its own inverter (ldo_filter)."""
+def switch_pair(top, kit, x, width, left, right, bus, port=None, pfet_size=None, lvt=False):
+    """Transmission gate of an nfet and a pfet under its own inverter (ldo_filter); the pfet is width by 0.15 unless pfet_size gives (w, l)."""
     base = -12.0
+    p_width, p_length = pfet_size or (width, 0.15)
+    shift = p_length - 0.15
     a, out = inverter_unit(top, kit, x, base)
-    nfet = top.mos(x - 1.0, -6.5, width, 0.15, "n")
-    pfet = top.mos(x + 2.5, -6.5, width, 0.15, "p")
+    nfet = top.mos(x - 1.0, -6.5, width, 0.15, "n", lvt=lvt)
+    pfet = top.mos(x + 2.5, -6.5, p_width, p_length, "p", lvt=lvt)
 
     # substrate tap left, well tap right
-    height = max(width, 0.8)
+    height = max(width, p_width, 0.8)
     top.tap(x - 2.0, -6.5, x - 1.59, -6.5 + height, "p")
-    top.tap(x + 3.7, -6.5, x + 4.11, -6.5 + height, "n")
-    top.box("nwell", x + 2.2, -7.3, x + 4.5, -6.5 + height + 0.4)
+    top.tap(x + 3.7 + shift, -6.5, x + 4.11 + shift, -6.5 + height, "n")
+    top.box("nwell", x + 2.2, -7.3, x + 4.5 + shift, -6.5 + height + 0.4)
     top.via(x - 1.795, -6.5 + height / 2, "li", "met1")
     top.wire("met1", [(x - 1.795, -6.5 + height / 2), (x - 1.795, base)])
-    top.via(x + 3.905, -6.5 + height / 2, "li", "met1")
-    top.wire("met1", [(x + 3.905, -6.5 + height / 2), (x + 3.905, base + 2.72)])
+    top.via(x + 3.905 + shift, -6.5 + height / 2, "li", "met1")
+    top.wire("met1", [(x + 3.905 + shift, -6.5 + height / 2), (x + 3.905 + shift, base + 2.72)])
     top.box("met1", x - 2.0, base - 0.24, x + 1.84, base + 0.24)
-    top.box("met1", x + 1.84, base + 2.48, x + 4.05, base + 2.96)
+    top.box("met1", x + 1.84, base + 2.48, x + 4.05 + shift, base + 2.96)
 
     # gates: A to the nfet, Y to the pfet, over the supply rail on met2
     top.wire("met2", [a, (a[0], -8.3), (nfet["g"][0], -8.3), nfet["g"]])
@@ -253,11 +255,14 @@ def switch_pair(top, kit, x, width, left, right, bus, port=None):
         top.label("met2", (a[0] + nfet["g"][0]) / 2, -8.3, port, 0.3)
 
     # sources and drains up to the buses
-    for device in (nfet, pfet):
+    for device, device_width in ((nfet, width), (pfet, p_width)):
         for side, net in (("s", left), ("d", right)):
-            top.wire("met1", [(device[side], -6.5 + width / 2), (device[side], bus[net])])
+            top.wire("met1", [(device[side], -6.5 + device_width / 2), (device[side], bus[net])])
             top.via(device[side], bus[net], "met1", "met2")
-    return x + 3.905, base + 2.72
+    return x + 3.905 + shift, base + 2.72
+
+
+PRESET_BAR_X, PRESET_LENGTH = 65.0, 11.0
 
 
 def draw_filter(layout, kit):
@@ -286,10 +291,11 @@ def draw_filter(layout, kit):
         top.box("met4", *strap)
 
     # buses under the resistor
-    bus = {"VFILT": -1.2, "vin_f": -1.8, "VOUT": -2.4}
+    bus = {"VFILT": -1.2, "vin_f": -1.8, "VOUT": -2.4, "vpre": -3.0}
     top.wire("met2", [(0.0, bus["vin_f"]), (7.08, bus["vin_f"])])
-    top.wire("met2", [(3.15, bus["VOUT"]), (14.08, bus["VOUT"])])
-    top.wire("met2", [(10.15, bus["VFILT"]), (62.25, bus["VFILT"])])
+    top.wire("met2", [(3.15, bus["VOUT"]), (14.28, bus["VOUT"])])
+    top.wire("met2", [(58.0, bus["VFILT"]), (PRESET_BAR_X, bus["VFILT"])])
+    top.wire("met2", [(10.15, bus["vpre"]), (PRESET_BAR_X, bus["vpre"])])
     top.wire("met1", [(0.0, 1.08), (0.0, bus["vin_f"])])
     top.via(0.0, bus["vin_f"], "met1", "met2")
     top.wire("met1", [(bars - 1.0, 1.08), (bars - 1.0, bus["VFILT"])])
@@ -299,7 +305,19 @@ def draw_filter(layout, kit):
 
     # isolation switch (EN), and the preset switch (PRESET) from VOUT past it, each with its inverter
     vin_e = switch_pair(top, kit, 4.0, 0.42, "VOUT", "vin_f", bus, "EN")
-    vin_p = switch_pair(top, kit, 11.0, 2.0, "VFILT", "VOUT", bus, "PRESET")
+    vin_p = switch_pair(top, kit, 11.0, 2.0, "vpre", "VOUT", bus, "PRESET", pfet_size=(4.0, 0.35), lvt=True)
+
+    # preset resistor right of the filter resistor: vpre at its foot, VFILT at its head
+    bar_bottom = -6.0
+    bar_top = bar_bottom + 2.08 + PRESET_LENGTH + 2.08
+    top.resistor_bar(PRESET_BAR_X, bar_bottom, PRESET_LENGTH)
+    top.box("rpm", PRESET_BAR_X - 0.635, bar_bottom - 0.2, PRESET_BAR_X + 0.635, bar_top + 0.2)
+    top.box("psdm", PRESET_BAR_X - 0.285, bar_bottom - 0.11, PRESET_BAR_X + 0.285, bar_top + 0.11)
+    top.box("npc", PRESET_BAR_X - 0.27, bar_bottom - 0.095, PRESET_BAR_X + 0.27, bar_top + 0.095)
+    top.wire("met1", [(PRESET_BAR_X, bar_bottom + 1.08), (PRESET_BAR_X, bus["vpre"])])
+    top.via(PRESET_BAR_X, bus["vpre"], "met1", "met2")
+    top.via(PRESET_BAR_X, bar_top - 1.08, "met1", "met2")
+    top.wire("met2", [(PRESET_BAR_X, bar_top - 1.08), (PRESET_BAR_X, bus["VFILT"])])
 
     # supplies: VSS rail joined and taken up to the capacitor plate, VIN joined on met3
     top.box("met1", 5.84, -12.24, 9.0, -11.76)
@@ -315,7 +333,7 @@ def draw_filter(layout, kit):
     top.label("met1", -3.0, -12.0, "VSS")
     top.label("met1", 7.0, vin_e[1] - 0.24, "VIN", 0.3)
     top.label("met2", 5.0, bus["VOUT"], "VOUT", 0.3)
-    top.label("met2", 40.0, bus["VFILT"], "VFILT", 0.3)
+    top.label("met2", 60.0, bus["VFILT"], "VFILT", 0.3)
     return top
 
 
@@ -527,7 +545,7 @@ A1_NETS = ["VIN", "VSS", "EN", "CAL", "EQ", "VFB", "VREF", "VRS", "GATE", "CMP",
            "enb", "calb", "eqb", "con", "conb", "tail", "inp", "s6", "mc", "a3", "a4", "VCN", "mz"]
 A1_PORTS = A1_NETS[:14]
 MILLER_SIDE = 35.4
-NULLING_LENGTH = 2.0
+NULLING_LENGTH = 3.0
 
 
 def channel(top, tracks, y0, trunk, layer="met2"):

@@ -1,15 +1,17 @@
 // Start-up sequencer and trim search of birate-ldo.
 //
 // A cold start (code not valid) settles A1 in calibration, then runs a successive-approximation
-// search from the MSB at two clock cycles a bit, and follows it with the soft enable. A warm wake
-// (code valid) skips the search and runs the same soft enable, with PRESET on, so it never relies
-// on the VFILT held through power-down, which leaks toward 0.25 V at 105 C.
+// search from the MSB at two clock cycles a bit. The analog blocks are then parked (powered down)
+// for two cycles, so that they leave calibration in the same state as after a power-down, and the
+// soft enable that follows is the warm wake's. A warm wake (code valid) skips the search, and its
+// analog part follows EN with no clock; the clock only ends PRESET and raises READY.
 // EN low clears the sequencer and READY at once and keeps the code, and the release of that clear
 // is synchronised to CLK, so a stopped clock can never leave a half-run sequence behind.
 
 module ldo_ctrl #(
     parameter int SETTLE_CYCLES = 3,
-    parameter int SOFT_CYCLES   = 5    // 2.5 us at 2 MHz: five of the soft start's 0.5 us time constants
+    parameter int PARK_CYCLES   = 2,
+    parameter int SOFT_CYCLES   = 4
 ) (
     input  logic       clk,
     input  logic       en,
@@ -26,20 +28,24 @@ module ldo_ctrl #(
     output logic       ssen,
     output logic       ssbyp,
     output logic       bleed,
-    output logic       ready
+    output logic       ready,
+    output logic       analog_en
 );
 
     typedef enum logic [3:0] {
         IDLE,
         SETTLE,
         SEARCH,
+        PARK,
         SOFT,
+        SOFT_SETTLE,
         SOFT_PRESET_OFF,
-        SOFT_BLEED_OFF,
         DONE
     } state_t;
 
-    localparam int LONGEST = SOFT_CYCLES > SETTLE_CYCLES ? SOFT_CYCLES : SETTLE_CYCLES;
+    localparam int LONGEST = SOFT_CYCLES > SETTLE_CYCLES ?
+        (SOFT_CYCLES > PARK_CYCLES ? SOFT_CYCLES : PARK_CYCLES) :
+        (SETTLE_CYCLES > PARK_CYCLES ? SETTLE_CYCLES : PARK_CYCLES);
     localparam int COUNT_BITS = $clog2(LONGEST + 1);
 
     state_t               state;
@@ -127,18 +133,24 @@ module ldo_ctrl #(
                             bit_index   <= bit_index - 3'd1;
                             trial_phase <= 1'b1;
                         end else begin
-                            state <= SOFT;
+                            state <= PARK;
                             count <= '0;
                         end
                     end
 
+                PARK:
+                    if (count == COUNT_BITS'(PARK_CYCLES - 1)) begin
+                        state <= SOFT;
+                        count <= '0;
+                    end
+
                 SOFT:
-                    if (count == COUNT_BITS'(SOFT_CYCLES - 1)) state <= SOFT_PRESET_OFF;
+                    if (count == COUNT_BITS'(SOFT_CYCLES - 1)) state <= SOFT_SETTLE;
 
-                SOFT_PRESET_OFF:
-                    state <= SOFT_BLEED_OFF;
+                SOFT_SETTLE:
+                    state <= SOFT_PRESET_OFF;
 
-                SOFT_BLEED_OFF: begin
+                SOFT_PRESET_OFF: begin
                     state      <= DONE;
                     ready_flag <= 1'b1;
                 end
@@ -161,24 +173,30 @@ module ldo_ctrl #(
     // Output decode
     // In IDLE the outputs already take the values of the sequence that EN will start, so they act
     // while the synchroniser releases, or with the clock stopped.
-    logic cold_phase, soft_phase, soft_preset, release_phase;
+    // The park phase powers the analog blocks down. A1's clamps then put VIN across its Miller
+    // capacitor and the soft start's reset empties VRS, both of which calibration leaves charged.
+    // The soft start is bypassed a cycle before PRESET falls, so VOUT has settled on VREF itself
+    // when VFILT is let go. A VFILT left off VOUT drives A2 harder than A1's I6 can answer.
+    logic cold_phase, park_phase, soft_phase, settle_phase, release_phase;
 
     assign cold_phase    = state == SETTLE || state == SEARCH || (state == IDLE && !valid);
-    assign soft_preset   = state == SOFT || (state == IDLE && valid);
-    assign soft_phase    = soft_preset || state == SOFT_PRESET_OFF;
-    assign release_phase = state == SOFT_BLEED_OFF || state == DONE;
+    assign park_phase    = state == PARK;
+    assign soft_phase    = state == SOFT || (state == IDLE && valid);
+    assign settle_phase  = state == SOFT_SETTLE;
+    assign release_phase = state == SOFT_PRESET_OFF || state == DONE;
 
-    assign trim   = code;
-    assign hold   = ~(en & valid & rst_n);
-    assign half   = enabled & cold_phase;
-    assign cal    = enabled & cold_phase;
-    assign eq     = enabled & trial_phase & ~trial_phase_late & clk;
-    assign strobe = enabled & strobe_flag;
-    assign a2en   = enabled & (soft_phase | release_phase);
-    assign preset = enabled & (cold_phase | soft_preset);
-    assign ssen   = enabled & (soft_phase | release_phase);
-    assign ssbyp  = enabled & (cold_phase | release_phase);
-    assign bleed  = enabled & (cold_phase | soft_phase);
-    assign ready  = en & ready_flag;
+    assign trim      = code;
+    assign analog_en = en & ~park_phase;
+    assign hold      = ~(en & valid & rst_n) | park_phase;
+    assign half      = enabled & cold_phase;
+    assign cal       = enabled & cold_phase;
+    assign eq        = enabled & trial_phase & ~trial_phase_late & clk;
+    assign strobe    = enabled & strobe_flag;
+    assign a2en      = enabled & (soft_phase | settle_phase | release_phase);
+    assign preset    = enabled & (cold_phase | park_phase | soft_phase | settle_phase);
+    assign ssen      = enabled & (soft_phase | settle_phase | release_phase);
+    assign ssbyp     = enabled & (cold_phase | settle_phase | release_phase);
+    assign bleed     = enabled & (cold_phase | park_phase);
+    assign ready     = en & ready_flag;
 
 endmodule

@@ -5,7 +5,7 @@
 
 module ldo_ctrl_cosim (
     input  logic [3:0]  d_in,
-    output logic [15:0] d_out
+    output logic [16:0] d_out
 );
 
     logic [4:0] trim;
@@ -16,19 +16,20 @@ module ldo_ctrl_cosim (
         .rst_n(d_in[1]),
         .q(d_in[0]),
         .trim(trim),
-        .half(d_out[10]),
-        .cal(d_out[9]),
-        .eq(d_out[8]),
-        .strobe(d_out[7]),
-        .hold(d_out[6]),
-        .a2en(d_out[5]),
-        .preset(d_out[4]),
-        .ssen(d_out[3]),
-        .ssbyp(d_out[2]),
-        .bleed(d_out[1]),
-        .ready(d_out[0])
+        .half(d_out[11]),
+        .cal(d_out[10]),
+        .eq(d_out[9]),
+        .strobe(d_out[8]),
+        .hold(d_out[7]),
+        .a2en(d_out[6]),
+        .preset(d_out[5]),
+        .ssen(d_out[4]),
+        .ssbyp(d_out[3]),
+        .bleed(d_out[2]),
+        .ready(d_out[1]),
+        .analog_en(d_out[0])
     );
 
-    assign d_out[15:11] = {trim[0], trim[1], trim[2], trim[3], trim[4]};
+    assign d_out[16:12] = {trim[0], trim[1], trim[2], trim[3], trim[4]};
 
 endmodule

@@ -110,12 +110,12 @@ xmnl ITRK ITRK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58
 * (loadstep and loop, schematic). The bottom plate is on CMP, where M6 drives its 0.24 pF.
 xcc mc CMP sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
 
-* nulling resistor, 3 kOhm of poly at tt in series with a wide switch
+* nulling resistor, 3.9 kOhm of poly at tt in series with a wide switch
 * The switch alone (nfet w=1 l=1) was the resistor at first: 13 kOhm at tt but 114 kOhm at
 * ss_n40C_1v62, where its gate drive is 0.84 V, which put the loop's crossover at 20 MHz with -8 deg.
-* A smaller Rz lowers A1's flat path, which crosses above the output pole at ss 10 mA (extracted
-* core: 7.9, 3.9 and 3 kOhm gave 43.3, 45.7 and 46.7 deg there with 236 pF at VOUT).
-xrz mc mz VSS sky130_fd_pr__res_high_po w=0.35 l=2
+* A smaller Rz lowers A1's flat path, which crossed above the output pole at ss 10 mA (extracted
+* core: 7.9 and 3.9 kOhm gave 43.3 and 45.7 deg there with 236 pF at VOUT and the larger replica).
+xrz mc mz VSS sky130_fd_pr__res_high_po w=0.35 l=3
 xsc mz calb ITP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Cc is shorted in calibration. A floating plate follows CMP's rail-to-rail swing below VSS

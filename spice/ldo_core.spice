@@ -3,13 +3,35 @@
 + SSEN SSBYP BLEED Q
 
 xbias VIN VSS EN iba1 iba2 ibdac ldo_bias
-xa1 VIN VSS EN CAL EQ vfb VREF vrs gate cmp iba1 itp itn itrk ldo_a1
+xa1 VIN VSS EN CAL eqa vfb VREF vrs gate cmp iba1 itp itn itrk ldo_a1
 xdac VIN VSS ibdac T0 T1 T2 T3 T4 HALF itp itn ldo_trimdac
 xlat VIN VSS STROBE cmp Q ldo_latch
 xa2 VIN VSS A2EN VOUT vfilt gate iba2 ldo_a2
 xfilt VIN VSS EN PRESET VOUT vfilt ldo_filter
-xss VIN VSS SSEN SSBYP VREF vrs ldo_softstart
-xpass VIN VSS EN HOLD BLEED gate VOUT vfb itrk ldo_pass
+xss VIN VSS ssena SSBYP VREF vrs ldo_softstart
+xpass VIN VSS EN holda BLEED gate VOUT vfb itrk ldo_pass
+
+* bias good
+* A unit of A1's bias mirror into 1.6 MOhm crosses the inverter's threshold near half of its
+* 1 uA, once IB has come down from VIN. Until then the gate is held, A1's first stage is
+* equalised and the ramp is held at VSS, so the gate never floats and the ramp never runs ahead
+* of an unbiased A1. It belongs in ldo_bias, whose ports six block benches still use.
+xmbg bgs iba1 VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xrbg0 bgs rbg0 VSS sky130_fd_pr__res_high_po w=0.35 l=171
+xrbg1 rbg0 rbg1 VSS sky130_fd_pr__res_high_po w=0.35 l=171
+xrbg2 rbg1 rbg2 VSS sky130_fd_pr__res_high_po w=0.35 l=171
+xrbg3 rbg2 rbg3 VSS sky130_fd_pr__res_high_po w=0.35 l=171
+xrbg4 rbg3 rbg4 VSS sky130_fd_pr__res_high_po w=0.35 l=171
+xrbg5 rbg4 rbg5 VSS sky130_fd_pr__res_high_po w=0.35 l=171
+xrbg6 rbg5 rbg6 VSS sky130_fd_pr__res_high_po w=0.35 l=171
+xrbg7 rbg6 rbg7 VSS sky130_fd_pr__res_high_po w=0.35 l=171
+xrbg8 rbg7 rbg8 VSS sky130_fd_pr__res_high_po w=0.35 l=171
+xrbg9 rbg8 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=171
+xinvbg bgs VSS VSS VIN VIN bgb sky130_fd_sc_hd__inv_1
+xinvbg2 bgb VSS VSS VIN VIN bg sky130_fd_sc_hd__inv_1
+xorhold HOLD bgb VSS VSS VIN VIN holda sky130_fd_sc_hd__or2_1
+xoreq EQ bgb VSS VSS VIN VIN eqa sky130_fd_sc_hd__or2_1
+xandss SSEN bg VSS VSS VIN VIN ssena sky130_fd_sc_hd__and2_1
 
 * wire load estimates between blocks
 cw_gate gate VSS 30f

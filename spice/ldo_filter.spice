@@ -23,10 +23,13 @@ xrf7 rf6 rf7 VSS sky130_fd_pr__res_high_po w=0.35 l=258
 xrf8 rf7 rf8 VSS sky130_fd_pr__res_high_po w=0.35 l=258
 xrf9 rf8 VFILT VSS sky130_fd_pr__res_high_po w=0.35 l=258
 
-* preset switch across the resistor
-* 2 um: VFILT follows VOUT within 100 ns with 6 pF
-xmprn vin_f PRESET VFILT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xmprp vin_f presetb VFILT VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* preset switch from VOUT, around both the resistor and the isolation switch
+* The minimum-size isolation gate in series barely conducted at mid-rail at ss and -40 C, and
+* lvt devices keep this gate on there. Its 10 kOhm leaves VFILT about 70 ns behind VOUT, so A2
+* still damps the soft enable, which ran away at light load with VFILT tied to VOUT.
+xmprn VOUT PRESET vpre VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmprp VOUT presetb vpre VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xrpre vpre VFILT VSS sky130_fd_pr__res_high_po w=0.35 l=11
 
 * filter capacitor, 4 x 27.2 um x 27.2 um = 6 pF
 xcf1 VFILT VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2

@@ -17,15 +17,15 @@ cw_q Q VSS 2f
 * Sequencer and trim search
 acosim [clk_d en_d rst_n_d q_d]
 + [t0_d t1_d t2_d t3_d t4_d half_d cal_d eq_d strobe_d hold_d a2en_d preset_d ssen_d ssbyp_d
-+ bleed_d ready_d] ctrl_cosim
++ bleed_d ready_d enbuf_d] ctrl_cosim
 .model ctrl_cosim d_cosim simulation="$ROOT/build/cosim/ldo_ctrl_cosim.so" delay=100p
 
 * Output levels
 * The bridges swing 0 to 1.8 V whatever VIN is, and the kit buffers restore the VIN swing.
 acout [t0_d t1_d t2_d t3_d t4_d half_d cal_d eq_d strobe_d hold_d a2en_d preset_d ssen_d ssbyp_d
-+ bleed_d ready_d]
++ bleed_d ready_d enbuf_d]
 + [t0_a t1_a t2_a t3_a t4_a half_a cal_a eq_a strobe_a hold_a a2en_a preset_a ssen_a ssbyp_a
-+ bleed_a ready_a] logic_out
++ bleed_a ready_a enbuf_a] logic_out
 .model logic_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=100p t_fall=100p
 
 * Output drivers
@@ -46,8 +46,8 @@ xbuf_ssbyp ssbyp_a VSS VSS VIN VIN SSBYP sky130_fd_sc_hd__buf_2
 xbuf_bleed bleed_a VSS VSS VIN VIN BLEED sky130_fd_sc_hd__buf_2
 xbuf_ready ready_a VSS VSS VIN VIN READY sky130_fd_sc_hd__buf_2
 
-* Buffered EN for the analog blocks
-* It comes straight from the pin, so the analog enables act with no clock.
-xbuf_en EN VSS VSS VIN VIN ENBUF sky130_fd_sc_hd__buf_2
+* Enable of the analog blocks
+* It is EN gated combinationally by the park phase, so it acts with no clock.
+xbuf_en enbuf_a VSS VSS VIN VIN ENBUF sky130_fd_sc_hd__buf_2
 
 .ends ldo_logic

@@ -9,11 +9,12 @@ xinvh HOLD VSS VSS VIN VIN holdb sky130_fd_sc_hd__inv_1
 xmp VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 m=50 ad=2.9 as=2.9 pd=30 ps=30
 
 * load tracking
-* The replica diode carries about 0.3 % of the load current into GATE, which A1's M6 sinks, so gm6
-* and the gate's conductance grow with gm_p and A2's flat gain k = gm_a2 / (gm6 + alpha gm_p)
-* falls about fourfold from 0.1 to 10 mA
-* 33 uA, VSD 0.95 V at 10 mA
-xmrep GATE GATE VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* The replica diode carries about 0.5 % of the pass current into GATE (0.44 % at tt, 0.53 % at ss,
+* 10 mA), which A1's M6 sinks, so the gate's conductance grows with gm_p and A2's flat gain
+* k = gm_a2 / (gm6 + alpha gm_p) falls with the load. Its current also moves M6's VGS, which A1's
+* first stage must supply: w = 5 gave -0.76 % of load regulation from 0.1 to 10 mA at ss, w = 3
+* gives -0.29 %, and w = 2 left 8.6 dB of gain margin at ff 10 mA (loop, extracted core).
+xmrep GATE GATE VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * The second replica raises A1's sink limit with the load, 2.3 uA at 10 mA
 xmtrk ITRK GATE VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -44,12 +45,11 @@ xmdiv r2h EN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.
 xrbl VOUT rbl VSS sky130_fd_pr__res_high_po w=2 l=5.4
 xmbl rbl BLEED VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* output capacitor, 120 x 30 um x 30 um = 218 pF
-* At ff 1 mA A2's flat path crosses at k gm_p / (2 pi Co), at ss 10 mA A1's flat path crosses
-* above the output pole, so Co trades one margin for the other (extracted core: 200 pF gave
-* 50.9 and 49.2 deg, 218 pF 52.6 and 47.8 deg, 236 pF 54.1 and 46.7 deg); 218 pF also keeps
-* 32 deg with no external load at ss
-xco VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=120
+* output capacitor, 130 x 30 um x 30 um = 236 pF
+* At ff 1 mA A2's flat path crosses at k gm_p / (2 pi Co), so a larger Co buys margin there;
+* with the replica at w = 3, ss 10 mA no longer crosses above the output pole (90 deg), and
+* 236 pF gives 49 deg at ff 1 mA and 32 deg with no external load at ss (loop, extracted core)
+xco VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=130
 
 * wire load estimates
 cw_gate GATE VSS 20f

@@ -6,11 +6,11 @@ module ldo_ctrl_powerup_tb;
     logic       clk = 1'b0;
     logic       en, rst_n, q;
     logic [4:0] trim;
-    logic       half, cal, eq, strobe, hold, a2en, preset, ssen, ssbyp, bleed, ready;
+    logic       half, cal, eq, strobe, hold, a2en, preset, ssen, ssbyp, bleed, ready, analog_en;
 
     ldo_ctrl dut (
         .clk, .en, .rst_n, .q, .trim, .half, .cal, .eq, .strobe, .hold, .a2en, .preset,
-        .ssen, .ssbyp, .bleed, .ready
+        .ssen, .ssbyp, .bleed, .ready, .analog_en
     );
 
     always #250 clk = ~clk;

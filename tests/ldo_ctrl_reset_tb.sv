@@ -5,15 +5,15 @@ module ldo_ctrl_reset_tb;
 
     logic       clk, en, rst_n, q;
     logic [4:0] trim;
-    logic       half, cal, eq, strobe, hold, a2en, preset, ssen, ssbyp, bleed, ready;
+    logic       half, cal, eq, strobe, hold, a2en, preset, ssen, ssbyp, bleed, ready, analog_en;
 
     ldo_ctrl dut (
         .clk, .en, .rst_n, .q, .trim, .half, .cal, .eq, .strobe, .hold, .a2en, .preset,
-        .ssen, .ssbyp, .bleed, .ready
+        .ssen, .ssbyp, .bleed, .ready, .analog_en
     );
 
-    logic [15:0] outputs;
-    assign outputs = {trim, half, cal, eq, strobe, hold, a2en, preset, ssen, ssbyp, bleed, ready};
+    logic [16:0] outputs;
+    assign outputs = {trim, half, cal, eq, strobe, hold, a2en, preset, ssen, ssbyp, bleed, ready, analog_en};
 
     int unknown = 0;
 

@@ -4,21 +4,23 @@
 module ldo_ctrl_tb;
 
     localparam int SETTLE_CYCLES = 3;
-    localparam int SOFT_CYCLES   = 5;
-    // Cycles with the ramp on besides SOFT: two of the EN synchroniser, one in IDLE, one with PRESET off
-    localparam int SOFT_EXTRA    = 4;
+    localparam int PARK_CYCLES   = 2;
+    localparam int SOFT_CYCLES   = 4;
+    // Cycles with the ramp on besides SOFT at a wake: two of the EN synchroniser and one in IDLE
+    localparam int SOFT_EXTRA    = 3;
     localparam int TIMEOUT       = 80;
 
     logic       clk, en, rst_n, q;
     logic [4:0] trim;
-    logic       half, cal, eq, strobe, hold, a2en, preset, ssen, ssbyp, bleed, ready;
+    logic       half, cal, eq, strobe, hold, a2en, preset, ssen, ssbyp, bleed, ready, analog_en;
 
     ldo_ctrl #(
         .SETTLE_CYCLES(SETTLE_CYCLES),
+        .PARK_CYCLES(PARK_CYCLES),
         .SOFT_CYCLES(SOFT_CYCLES)
     ) dut (
         .clk, .en, .rst_n, .q, .trim, .half, .cal, .eq, .strobe, .hold, .a2en, .preset,
-        .ssen, .ssbyp, .bleed, .ready
+        .ssen, .ssbyp, .bleed, .ready, .analog_en
     );
 
     int failures = 0;
@@ -57,6 +59,20 @@ module ldo_ctrl_tb;
         if (cal || strobe || eq) check(hold, "pass gate released during calibration");
         if (cal) check(!a2en, "A2 enabled during calibration");
         if (ready) check(!preset && !bleed && !hold && a2en && ssbyp, "READY with a start output left on");
+        if (!analog_en) check(hold && !a2en && !ssen && !ready, "analog blocks parked with the gate released");
+        if (a2en) check(!bleed, "bleed on with A2 enabled");
+    end
+
+    // Park phase
+    // A1 must leave calibration powered down, with the ramp emptied and the gate held.
+    int parked = 0;
+
+    always @(posedge clk or negedge clk) begin
+        #1;
+        if (en && rst_n && !analog_en) begin
+            parked++;
+            check(hold && preset && bleed && !cal && !half && !ssen && !ssbyp && !a2en, "park phase outputs");
+        end
     end
 
     always @(posedge ready) check(presets > 0 && !preset, "READY rose without a PRESET pulse before it");
@@ -89,7 +105,7 @@ module ldo_ctrl_tb;
 
     task automatic check_off(input string where);
         check(hold && !half && !cal && !eq && !strobe && !a2en && !preset && !ssen && !ssbyp &&
-              !bleed && !ready, {"outputs not off ", where});
+              !bleed && !ready && !analog_en, {"outputs not off ", where});
     endtask
 
     task automatic reset_all;
@@ -102,10 +118,13 @@ module ldo_ctrl_tb;
     task automatic cold_start(input int quarters, output int cycles);
         offset_quarters = quarters;
         clear_counters();
+        parked = 0;
         en = 1'b1;
-        #10 check(hold && cal && half && preset && !a2en, "cold start outputs");
+        #10 check(hold && cal && half && preset && !a2en && analog_en, "cold start outputs");
         wait_ready(cycles);
         check(strobes == 5 && eq_pulses == 5, $sformatf("%0d strobes and %0d EQ pulses", strobes, eq_pulses));
+        check(parked == 2 * PARK_CYCLES, $sformatf("parked for %0d half cycles", parked));
+        check(soft_cycles == SOFT_CYCLES, $sformatf("cold start's soft enable ran %0d cycles", soft_cycles));
         check(trim == expected_code(quarters),
               $sformatf("offset %0.2f LSB gave code %0d, expected %0d", quarters / 4.0, trim, expected_code(quarters)));
     endtask
@@ -121,11 +140,13 @@ module ldo_ctrl_tb;
         rst_n = 1'b0;
         q = 1'b0;
         #10;
-        check(!$isunknown({trim, half, cal, eq, strobe, hold, a2en, preset, ssen, ssbyp, bleed, ready}),
+        check(!$isunknown({trim, half, cal, eq, strobe, hold, a2en, preset, ssen, ssbyp, bleed, ready,
+                            analog_en}),
               "unknown output in reset");
         en = 1'b1;
         #10;
-        check(!$isunknown({trim, half, cal, eq, strobe, hold, a2en, preset, ssen, ssbyp, bleed, ready}),
+        check(!$isunknown({trim, half, cal, eq, strobe, hold, a2en, preset, ssen, ssbyp, bleed, ready,
+                            analog_en}),
               "unknown output in reset with EN high");
         check(hold && !ready, "reset leaves the gate released");
         en = 1'b0;
@@ -147,7 +168,7 @@ module ldo_ctrl_tb;
         check(trim == kept, "code lost in power-down");
         #1000 en = 1'b1;
         clear_counters();
-        #10 check(!hold && a2en && preset && bleed && ssen && !ssbyp && !cal && !ready,
+        #10 check(!hold && a2en && preset && !bleed && ssen && !ssbyp && !cal && !ready && analog_en,
                   "warm wake outputs with CLK stopped");
         wait_ready(cycles);
         check(soft_cycles == SOFT_CYCLES + SOFT_EXTRA,
@@ -190,6 +211,43 @@ module ldo_ctrl_tb;
         wait_ready(cycles);
         check(strobes == 0, "search ran with a valid code");
         check(soft_cycles == SOFT_CYCLES + SOFT_EXTRA, $sformatf("soft enable ran %0d cycles", soft_cycles));
+
+        // EN low in the park phase, then a wake: the code is kept and no search runs
+        reset_all();
+        offset_quarters = 66;
+        en = 1'b1;
+        #10;
+        cycles = 0;
+        while (analog_en && cycles < TIMEOUT) begin
+            cycle();
+            cycles++;
+        end
+        check(!analog_en && !cal && hold, "no park phase after the search");
+        cycle();
+        en = 1'b0;
+        #10 check_off("after EN fell in the park phase");
+        check(trim == expected_code(66), "code lost when EN fell in the park phase");
+        #1000 en = 1'b1;
+        clear_counters();
+        #10 check(analog_en && !hold && ssen && !ssbyp && !cal && !bleed, "wake after an interrupted park phase");
+        wait_ready(cycles);
+        check(strobes == 0, "search ran after an interrupted park phase");
+        check(trim == expected_code(66), "code changed after an interrupted park phase");
+
+        // CLK stopped in the park phase: the analog blocks stay parked and the gate held
+        reset_all();
+        offset_quarters = 12;
+        en = 1'b1;
+        #10;
+        cycles = 0;
+        while (analog_en && cycles < TIMEOUT) begin
+            cycle();
+            cycles++;
+        end
+        #5000 check(!analog_en && hold && !a2en && !ssen && !ready, "park phase left with CLK stopped");
+        clear_counters();
+        wait_ready(cycles);
+        check(strobes == 0 && trim == expected_code(12), "sequence after a stopped clock in the park phase");
 
         // RST_N low mid-search
         reset_all();
