@@ -99,5 +99,21 @@ review: cosim layout logic-tb logic-powerup
 	$(SIM) filter_hold $(TT) 2>&1 | tee -a $(BUILD)/review/filter_hold.log
 	$(SIM) wake_step $(TT) 2>&1 | tee $(BUILD)/review/wake_step.log
 
+# Block benches at the crossings of the specification's ranges, outside the sign-off (make -j3 crossings)
+CROSS := signoff sim crossings/birate-ldo-crossings.toml
+CROSS_CORNERS := ss_n40C_1v98 ff_105C_1v62 ss_n40C_1v62_rlow ff_105C_1v98_rhigh
+CROSS_BENCHES := bias a1_headroom a1_tail a1_cmp dac_step a2_dc a2_ac filter_tau pass_dc latch start
+CROSS_AT_pass_dc := --at iload=1e-2
+CROSS_AT_start := --at iload=1e-2 --schematic
+CROSS_RUNS := $(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),$(BUILD)/crossings/$(bench).$(corner)))
+
+.PHONY: crossings $(CROSS_RUNS)
+crossings: $(CROSS_RUNS)
+
+$(CROSS_RUNS): $(BUILD)/crossings/%: cosim layout
+	mkdir -p $(BUILD)/crossings
+	$(CROSS) $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) --samples 0 \
+		$(CROSS_AT_$(basename $*)) --out $@ > $@.log 2>&1; status=$$?; head -1 $@.log; exit $$status
+
 clean:
 	rm -rf $(BUILD)

@@ -203,8 +203,8 @@ bleed's release at 4.25 us adds 34 mV, and at 0.1 mA that release adds 120 mV, w
 and the divider discharge. The settled flag that told a first soft enable from a wake went, since
 every start with a valid code now runs the same sequence.
 
-Soft enable at ff_105C_1v98 (open)
-----------------------------------
+Soft enable at ff_105C_1v98, first look
+---------------------------------------
 
 The function bench at ff_105C_1v98 reads 56.3 % at 0.1 mA with the five-cycle soft enable. Its
 waveforms show the gate falling to about 0.5 V as soon as HOLD is released and A2 is enabled, VOUT
@@ -213,7 +213,7 @@ more than the bleed and the load; PRESET's release then hands A2 a VFILT near VI
 eight-cycle soft enable the same bench read 1.7 %, but the same waveforms show VOUT at VIN for
 3.5 us, a collapse to 0.3 V, and at 10 mA a limit cycle between 0.8 and 1.45 V whose mean happened
 to be near 1.18 V; so the corner was broken before the change. What pulls the gate down at A2's
-enable and what holds it near 1.6 V is not found yet. It is listed under the function row.
+enable and what holds it near 1.6 V was found later (see the entries below).
 
 Drawing ldo_filter and ldo_trimdac
 ----------------------------------
@@ -329,8 +329,82 @@ With the extracted A1, filter and DAC the loadstep bench read 69.6 mV of undersh
 overshoot at tt_27C_1v80, against about 56 and 65 mV on the schematic. Which wire causes the move
 is not found yet.
 
-Soft enable at the slow and fast corners (cause found, fix not in)
------------------------------------------------------------------
+Drawing ldo_a2
+--------------
+
+A2 is drawn by ``layout/draw_core.py`` in the rows of A1, with the schematic's topology and sizes.
+The eight input units are in common centroid in one row (a 1 c 2 2 c 1 a, dummies at the ends),
+and the six bias units on pb over two rows (b0 c a and n a c). Every cascode is drawn on its main
+device's diffusion as a stack of two gates, so d1m, d2m, m7m and n8m have no contact and no wire.
+The three pmos output stacks are interleaved with the d1 and d2 diodes and M7 (o d2 o d1 m7 o),
+and the three nmos output units sit round the M8 stack (o o m8 o), each group with dummies at its
+ends. The first drawing passed DRC (KLayout deck and Magic) and LVS (48 devices, 7 ports) against
+a copy of the schematic without its wire estimates. All sizes were drawn as given.
+
+The low-frequency transconductance does not move with the layout: a2_ac reads 243.27, 194.17 and
+311.47 uS at tt_27C_1v80, ss_n40C_1v62 and ff_105C_1v98, extracted and schematic alike.
+
+A2 band lost in its wiring
+--------------------------
+
+The first layout halved the bandwidth. With 494.7 fF of wiring, a2_ac at tt_27C_1v80 read a gm
+band of 39.2 MHz and 42.2 deg of lag at 20 MHz, against 225.2 MHz and 11.6 deg on the schematic.
+Every net ran to a trunk beyond the widest row (45 um), d1 and d2 were neighbours in three
+channels, ya and yb among the trunks and in the channels, and each cascode source ran between two
+rows.
+With the rows narrowed, d1 and d2 still had 10.3 fF between them. Removing the wiring capacitance
+of one group of nets at a time from a copy of the extracted netlist (at 346.7 fF) pointed at d1
+and d2 first (6.7 deg less lag), then the follower nodes (4.9 deg), then n8, GATE and opm
+(2.3 deg). At that stage ya and yb had 10.8 fF between them.
+
+These changes brought it to 274 fF, in this order:
+
+========================================================  =========  ========  ==============
+Change                                                    Wiring fF  Band MHz  Lag at 20 MHz
+========================================================  =========  ========  ==============
+first drawing                                             494.7      39.2      42.2 deg
+narrower rows, fast nets on the nearest trunks            398.1      60.4      28.5 deg
+channel order keeping opposite swings apart               404.5      66.4      26.3 deg
+cascodes stacked on their main devices                    346.7      72.9      22.8 deg
+rows flush against the trunks, trunks ordered by swing    297.4      92.9      19.0 deg
+power-down pulls moved, bias units reordered              292.9      94.2      18.9 deg
+tracks at the minimum met2 width                          274.0      101.1     18.0 deg
+========================================================  =========  ========  ==============
+
+With VP rising, d1, n8 and yb fall while d2, GATE, ya and sb rise. No two nets of opposite sense
+are neighbours among the trunks or in a channel, and quiet nets (VIN, VSS, opm, cp, sa) stand
+between them.
+
+The remaining lag is still above the schematic's at every corner (a2_ac, extracted):
+
+================  ==============  ==============  ================  ================
+Corner            Band, ext MHz   Band, sch MHz   Lag, ext deg      Lag, sch deg
+================  ==============  ==============  ================  ================
+tt_27C_1v80       101.1           225.2           18.0              11.6
+ss_n40C_1v62      91.9            264.4           20.1              12.2
+ff_105C_1v98      93.4            149.7           18.2              13.2
+================  ==============  ==============  ================  ================
+
+In the loop bench with the extracted A1, filter and DAC, the extracted A2 takes the phase margin
+from 50.4 to 46.6 deg at ff_105C_1v98 and 1 mA, from 5.97 to 5.36 deg at ss_n40C_1v62 and 10 mA,
+and from 102.3 to 97.1 deg at tt_27C_1v80 and 10 mA. The rest is mostly track length: the input
+and mirror rows are 20 um wide, and the common centroid spreads d1 and d2 over all of it.
+
+Layout fault in the trim DAC
+----------------------------
+
+A fault is planted in a copy of the project and its build, so a patch to ``layout/draw_core.py``
+leaves the copied GDS as it was unless the fault's build remakes it. The entry therefore has
+``build = "make -s layout"``, which redrew all four cells in the copy. The planted fault draws bit 3's bus track at bit 1's height, which shorts u3 to
+u1. LVS of ``signoff/ldo_trimdac.toml`` catches it (seven pfet groups in the schematic, six in the
+layout).
+
+The estimated wire loads of the A2 schematic were removed once it was drawn, since LVS refuses
+ideal elements, and A2's own gm row runs a bench with a 1.05 uA stand-in for the bias core's
+output, which is not drawn.
+
+Soft enable at the slow and fast corners
+----------------------------------------
 
 The failure comes from the order of the controls at the end of the search. CAL falls, HOLD is
 released and the ramp starts at the same clock edge. CAL's fall reconnects A1's Miller capacitor,
@@ -344,13 +418,100 @@ So no corner had a soft start. At ss_n40C_1v62 VFILT then lagged VOUT by 0.15 to
 filter's minimum-size isolation gate in series with the preset switch barely conducts at mid-rail
 at 1.62 V and -40 C, and A2 matched A1's sink limit, which stalled VOUT near 0.9 V.
 
-A fix was built on a copy of the tree and not yet brought in: A1 is switched off for two clock
+A fix was first built on a copy of the tree: A1 is switched off for two clock
 cycles after the search (its clamps recharge Cc and VRS is discharged), a bias-good signal from
 ldo_bias releases HOLD and the ramp reset, and the bleed goes. On that copy the function bench read
 0.18 % at tt_27C_1v80 and 0.32 % at ss_n40C_1v62 and still failed at ff_105C_1v98 (55.9 %), and the
 warm wake took 3.9 to 7.5 us, because A1 must lift ITP from its power-down clamp to M6's trip
 through Cc before it can move the gate. A1 needs ITP held near its trip level in power-down, and
-the filter needs a fast preset path at every VOUT.
+the filter needs a fast preset path at every VOUT. The fix that went in follows.
+
+Soft enable at ff_105C_1v98: VOUT held at VIN
+---------------------------------------------
+
+The 64.6 % of the function bench at ff_105C_1v98 was a second stable state, not a slow start.
+Once VOUT had gone to VIN, A2 saw both inputs near VIN and sank more than it sourced with no input
+difference: about 70 uA net at ff_105C_1v98 (VOUT and VFILT at 1.975 V), 21 uA at tt_27C_1v80
+(1.79 V) and 7.5 uA at ss_n40C_1v62 (1.40 V), against A1's I6 of 12, 8 and 5.4 uA, so the gate
+stayed near 1.27 V. The same imbalance made any VFILT left above VOUT at PRESET's fall hold VOUT
+there for the filter's time constant. The sequence below avoids the state, and A2's nmos output
+units are now cascoded (see the second operating point below).
+
+Calibration charge at the end of the search
+-------------------------------------------
+
+As found before, CAL's fall reconnected Cc with CMP at a comparator rail and VRS kept VREF's
+charge. The logic now parks the analog blocks for two cycles after the search: ENBUF falls, A1's
+clamps put VIN across Cc with ITP at VSS, and the soft start's reset empties VRS to VSS. The soft
+enable that follows starts from the state of a power-down, so a cold start and a warm wake run
+the same analog sequence. The bleed is on through the search and the park phase only.
+
+Gate released before A1 is biased
+---------------------------------
+
+At a wake the bias takes 0.4 us (tt_27C_1v80) to 0.6 us (ss_n40C_1v62) to bring A1's IB down, and
+a ramp started at EN was finished before A1 could follow it (ss_n40C_1v62, function, 15 % at
+0.1 mA). A bias-good signal now holds the gate, equalises A1's first stage and holds the ramp
+at VSS until a unit of A1's bias mirror drives 1.6 MOhm past an inverter's threshold. The
+equaliser was meant to leave ITP at M6's trip, but ITP still read about 0.05 V at bias good
+(start, tt_27C_1v80, 0.1 mA), so A1 still lifts ITP through Cc. The signal acts with no clock. It
+sits in ``ldo_core`` for now, because six benches instantiate ``ldo_bias`` with its present ports.
+
+Soft enable running away at light load
+--------------------------------------
+
+With VFILT tied to VOUT by the preset switch, A2 has no input and the soft enable is A1's loop
+alone. At 0.1 mA the gate slewed from VIN through the pass device's threshold with A1 wound up,
+and VOUT reached 1.7 to 1.9 V within 0.2 us (function, ff_105C_1v98), which only the load
+discharges. The preset path now has 10 kOhm in series, so VFILT lags VOUT by about 70 ns and A2
+pushes the gate up while VOUT rises fast. A2 stays enabled through the soft enable. With 25 kOhm
+A2 outran A1's sink limit at ss_n40C_1v62 and VOUT stalled near 0.9 V (3.8 % at 0.1 mA).
+
+Preset switch off at mid-rail
+-----------------------------
+
+The w=2 transmission gate of normal devices in series with the isolation switch barely conducted
+at VOUT near 0.8 V at ss_n40C_1v62, and VFILT lagged VOUT by 0.4 V. The preset switch now runs from
+VOUT straight to VFILT through lvt devices. Its leakage in power-down now drains the held VFILT
+(filter_hold, ff_105C_1v98: 324 mV/ms), which the sequence no longer uses. filter_tau reads
+12.7 us at ff_105C_1v98.
+
+VFILT released off VOUT
+-----------------------
+
+PRESET fell while VOUT still followed the ramp, or just after the bleed's release had lifted it,
+and A2 then held VOUT at VFILT (tt_27C_1v80, 1.8 % at 0.1 mA with the bleed released one cycle
+before PRESET). The soft start is now bypassed one cycle before PRESET falls, and no bleed is
+released after the ramp has started.
+
+Load error at 10 mA
+-------------------
+
+With the start fixed, the function bench reads -0.39 % (tt_27C_1v80), -0.49 % (ff_105C_1v98) and
+-0.50 to -0.57 % (ss_n40C_1v62) at 10 mA, against -0.12 to -0.17 % at 0.1 mA. VFILT equals VOUT
+within 4 mV there and A2's output is under 1 uA. A1 itself moves ITP by 0.2 V between the loads
+with 3 mV at its input (ss_n40C_1v62), a first-stage gain near 37 dB. The pass stage's replica
+diode on the gate carries 80 uA into M6 at 10 mA, which is the gate loading of review finding W3.
+The replica is now w=3 instead of w=5. The loop bench's operating points then move VOUT by
+-0.17, -0.29 and -0.21 % from 0.1 to 10 mA at tt, ss and ff (extracted core), against -0.25, -0.76
+and -0.37 % before. A replica of w=2 gave -0.15 % at ss but left 8.6 dB of gain margin at ff and
+10 mA.
+
+Light-load soft enable still marginal (open)
+---------------------------------------------
+
+At 0.1 mA the wake still winds A1 up when the gate crosses the pass device's threshold. VOUT
+overshoots by 0.1 to 0.3 V and runs a slow cycle while PRESET is on, so t_wake_us is 3.98 us
+(tt_27C_1v80), 4.09 us (ss_n40C_1v62) and 8.85 us (ff_105C_1v98). Starting the ramp 0.3 us after
+bias good, so that A1 could first bring the gate to threshold, gave 4.00 us at tt_27C_1v80 and did
+not go in. The same mechanism makes the 0.1 mA figure of the function bench at ss_n40C_1v62
+depend on where the cycle stands when PRESET falls: -0.12 % and 1.00 % on two runs whose
+netlists differ only in comments and in a logic flop that drove nothing. A faster ramp (two
+sections of 42 and 28 kOhm) gave 1.55 us at 10 mA but 107 mV and 271 mV of cold-start overshoot,
+so it did not go in either.
+
+A fifth soft-enable cycle gave -0.17 % at 0.1 mA but -0.65 % at 10 mA at ss_n40C_1v62, -0.50 % at
+ff_105C_1v98 and 4.24 us for the 0.1 mA wake at tt_27C_1v80, so the soft enable stays at four.
 
 Loop at ss_n40C_1v62 and 10 mA: the nulling switch as a resistor
 --------------------------------------------------------------------
@@ -398,7 +559,12 @@ Rz, Co (cascoded sink)     ff 1 mA (deg)     ss 10 mA (deg)      ss no load (deg
 3.0 kOhm, 218 pF           52.6              47.8                32.7
 =========================  ================  ==================  ===================
 
-Rz is 3 kOhm (res_high_po w=0.35 l=2) and Co 218 pF (120 units).
+That choice held until the pass replica was made smaller for the 10 mA error (see Load error at
+10 mA). With the replica at w=3 the gate is loaded less at 10 mA, A1's flat path no longer crosses
+above the output pole at ss (90 degrees there), and ff 1 mA becomes the worst point. Rz went back
+to 3.9 kOhm (res_high_po w=0.35 l=3) and Co to 236 pF (130 units), which gave 49.3 degrees at ff
+1 mA, 32.4 degrees with no external load at ss and 11.0 dB of gain margin at ff 10 mA (loop,
+extracted core).
 
 The overshoot, 77 mV at tt on the schematic, did not move with Rz. It is set by the falling
 ramp's error at its end, about dI/dt / (gm_p K_i), where gm_p is smallest. Cc of 3.5, 3 and 2.5 pF
@@ -424,3 +590,127 @@ loop) now set a nodeset at 1.2 V.
 The nmos output units now have cascodes on cn, like the pmos units. The same sweep on the schematic
 then gives at most 1.2 uA of sink from 1.0 to 1.9 V, and the output current at 1.2 V falls from
 0.82 to 0.02 uA. On the extracted core the loadstep bench reads the same figures within 2 mV.
+
+Block benches at the crossings
+------------------------------
+
+The specification's ranges allow four corners besides the three locked ones. They are kept in
+``crossings/birate-ldo-crossings.toml``, outside the sign-off, and each block's shortest bench was
+run once at each of them with no mismatch (``--samples 0``).
+
+=====================  =======  ======  =====  ==========
+Corner                 Process  VIN     Temp   Passives
+=====================  =======  ======  =====  ==========
+ss_n40C_1v98           ss       1.98 V  -40 C  high
+ff_105C_1v62           ff       1.62 V  105 C  low
+ss_n40C_1v62_rlow      ss       1.62 V  -40 C  low
+ff_105C_1v98_rhigh     ff       1.98 V  105 C  high
+=====================  =======  ======  =====  ==========
+
+A1 (``a1_tail``, ``a1_headroom``, ``a1_cmp``), the filter and the DAC ran on their extracted
+netlists, the rest on schematics. The runs were made while the loop work changed A1 (Miller
+capacitor, nulling resistor) and A2 (sink cascodes). A1's runs were repeated on the redrawn A1;
+A2's runs may predate its cascodes, and ldo_a2 is now in the configuration as a drawn cell. ``a1_cmp`` was also run on the schematic, and ``start`` ran on
+the schematic at 10 mA.
+
+Results
+~~~~~~~
+
+The columns follow the order of the corner table. A figure with no limit is judged by whether the
+block works.
+
+==============================  =====================================  ==============  ======
+Figure                          ss_98 / ff_62 / ss_62_rlow / ff_98_rh  Limit           Result
+==============================  =====================================  ==============  ======
+bias.t_start_us                 0.030 / 0.076 / 0.123 / 0.024          1 max           pass
+bias.ib_ua                      7.52 / 10.29 / 7.08 / 9.02             works           pass
+a1_tail.tail_margin_mv          582 / 624 / 222 / 984                  0 min           pass
+a1_headroom.tail_margin_mv      582 / 624 / 222 / 984                  0 min           pass
+a1_headroom.sink_ratio          4.97 / 3.28 / 4.98 / 3.27              about 3         works
+a1_cmp.cmp_ok                   0 / 0 / 0 / 0 (schematic)              1               fail
+dac_step.step_lsb               0.9998 / 0.9999 / 0.9970 / 0.9998 min   0.5 to 1.5      pass
+filter_tau.tau_us               20.1 / 13.7 / 12.0 / 23.0              10 min          pass
+latch.latch_ok                  1 / 1 / 1 / 1                          works           pass
+latch.t_decide_ns               0.10 / 0.13 / 0.17 / 0.09              works           pass
+a2_dc.gm_us                     266 / 278 / 245 / 257                  works           pass
+a2_dc.i_peak_pos_ua (50 mV)     13.4 / 13.0 / 12.4 / 12.0              works           pass
+a2_dc.i_pos500_ua               91.9 / 79.3 / 63.3 / 97.0              60 min          pass
+a2_dc.i_neg500_ua               516 / 215 / 267 / 469                  60 min          pass
+a2_dc.gm80_ratio_neg            1.33 / 1.17 / 1.33 / 1.21              2 max           pass
+a2_dc.i_offset_ua (gate 0.8 V)  -0.63 / -0.86 / -0.58 / -0.82          I6/3, 2.6 max   pass
+a2_dc.rout_min_kohm             516 / 88 / 205 / 219                   works           see A2
+a2_ac.gm_lf_us                  265 / 275 / 244 / 255                  works           pass
+a2_ac.lag_20m_deg               9.4 / 14.5 / 10.1 / 15.4               works           pass
+pass_dc.sat_margin_mv (10 mA)   592 / 169 / 227 / 526                  50 min          pass
+pass_dc.vgate_v (10 mA)         0.858 / 0.869 / 0.465 / 1.294          works           pass
+start.t_cold_us (10 mA)         10.8 / 10.4 / 10.1 / 10.9              20 max          pass
+start.t_wake_us (10 mA)         2.37 / 1.67 / 1.30 / 2.63              2 max           fail
+start.peak_mv (10 mA)           6.4 / 0.6 / 0.1 / 8.8                  none            pass
+==============================  =====================================  ==============  ======
+
+The largest DAC step is 1.0004 LSB. ``a1_cmp`` with the extracted A1 at ff_105C_1v62,
+ss_n40C_1v62_rlow and ff_105C_1v98_rhigh read every positive residual wrong, even at 1 us after
+the trial. At ss_n40C_1v98 the extracted run passed the bench's 30 minutes inside its DC sweeps and
+was stopped, so the configuration now gives that bench 60 minutes.
+
+A1 comparator too slow for a positive residual
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At every crossing ``a1_cmp`` reads a positive residual of 0.05, 0.1 and 0.25 LSB as a zero at the
+strobe 0.5 us after the trial, which is the read that the search logic uses. On the schematic,
+0.25 LSB is read right 1 us after the trial. The runs at the three locked corners show the
+same pattern, so this is not special to the crossings. Negative residuals are always read right,
+because a zero is what the comparator gives by default.
+
+The cause is the equaliser. EQ shorts ITP to ITN, but M6 (lvt w=16 l=1 at the 8 uA of I6) trips
+with ITP below ITN. The operating point at code 15 and the trip gives ITN - ITP of 5.5 mV at
+ff_105C_1v62, 7.2 mV at ff_105C_1v98_rhigh, 7.6 mV at ss_n40C_1v62_rlow and 9.4 mV at
+ss_n40C_1v98 (8.3 mV at tt_27C_1v80). After EQ falls, the residual alone must pull ITP across
+this gap. At ff_105C_1v62 a 0.25 LSB residual is about 10 nA against about 0.43 pF on ITP, and ITP
+falls at 24 mV/us. It reaches the trip about 0.23 us after EQ falls, and CMP is still at 1.11 V
+against the latch's 1.18 V when the strobe rises 0.25 us after EQ. The gap is CMP's swing from its
+EQ level (0.66 V) to the latch threshold, divided by M6's gain of about 95.
+
+M6's width does not close the gap at every corner. With w=12 the gap is -3.8 mV at ss_n40C_1v98 and
+-11.7 mV at ff_105C_1v62, so the negative side would then fail at ff. The spread over the corners
+(4 mV at w=16, 8 mV at w=12) is wider than the 3.7 mV window that reads 0.25 LSB in time. A later
+read (a second settle cycle in the logic) would cost 2.5 us of cold start. It is enough on the
+schematic but not on the extracted A1, whose wiring on ITP leaves 0.25 LSB wrong at 1 us at
+ff_105C_1v62, ss_n40C_1v62_rlow and ff_105C_1v98_rhigh. The fix is open. It has to bring ITP to
+M6's own trip level during EQ, or keep CMP near the latch threshold there, rather than resize M6.
+
+Warm wake slow with high passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start bench at 10 mA (schematic) reads a warm wake of 2.37 us at ss_n40C_1v98 and 2.63 us at
+ff_105C_1v98_rhigh, over the 2 us limit. With low passives it is 1.30 us at ss_n40C_1v62_rlow and
+1.67 us at ff_105C_1v62. The wake follows the soft start's two RC sections of res_high_po and
+cap_mim, whose product moves with the passives' corner and not with the transistors'. The
+warm_wake row is already pending at the locked corners, and ``ss_n40C_1v62`` (high passives) read
+2.41 us before the two-section ramp went in. A ramp sized at high passives for the 2 us budget
+should hold both, since with low passives the same ramp is shorter (not run). Cold start is
+10.1 to 10.9 us at every crossing.
+
+The earlier one-section ramp (tau 0.25 us) gave the opposite problem: 289 mV of cold-start
+overshoot at ss_n40C_1v62_rlow and 187 mV at ss_n40C_1v98. The two-section ramp holds it below
+9 mV at every crossing.
+
+A2 offset current at the top of the gate range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff_105C_1v62 the pass gate sits at 1.305 V at 0.1 mA (``pass_dc``), only 0.32 V below VIN. A2's
+output current at zero input, from the a2_dc scan of the gate, is -2.3 uA at 1.2 V and -2.9 uA at
+1.28 V, against I6/3 = 2.65 uA (I6 = 7.94 uA at this corner). Its output resistance there falls to
+88 kOhm. This is the output cascode leaving saturation, which the design notes already describe
+at the top of the tt range, here met at light load because VIN is 1.62 V while the devices are fast
+and hot. At the other crossings the scan stays above 205 kOhm. The fix is open, as in the design
+notes.
+
+Extracted A1 out of step with its schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While A1's schematic had the 2.5 pF Miller capacitor and the nulling resistor but the GDS still had
+the 4 pF plate and no resistor, ``signoff sim`` simulated Magic's netlist with Magic's own node
+names and no LVS match. ``a1_tail`` and ``a1_headroom`` then failed on ``v(xdut.tail)`` with
+"no assignment found", and ``a1_cmp`` would have run on the old circuit. Those runs were discarded
+and repeated once the GDS was redrawn.
