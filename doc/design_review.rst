@@ -5,8 +5,8 @@ The plan was reviewed before design work by readers who had only the requirement
 and a second reading added five cases. Each row gives the failing case, its severity, what was done
 about it, and the run that covers it with its corner, figure and result. Runs are ``signoff sim
 signoff/birate-ldo.toml BENCH --corner CORNER`` on the schematic netlist unless the row says
-otherwise. ``make review`` repeats them. Only the typical corner has been worked so far; the corner
-runs listed come from the whole ``signoff run``.
+otherwise. ``make review`` repeats them over the three corners. The rows of the first two readings
+record the runs of their time; the third table gives the present figures.
 
 First reading
 -------------
@@ -166,11 +166,13 @@ Second reading
      - Undershoot, overshoot and phase margin are judged only on the schematic, and layout
        capacitance could move them past their limits.
      - high
-     - None yet. The drawn core (A1, A2, filter, DAC) is to get a configuration of kind analog
-       that runs ``loadstep`` and ``loop`` on the extracted netlist with the pass device and the
-       output capacitor added back.
-     - not run, no layout yet
-     - open, listed
+     - A1, A2, the filter and the DAC are drawn, and every bench of the sign-off simulates their
+       extracted netlists with the pass device and the output capacitor as kit devices. The
+       extracted core needed a smaller nulling resistor and 236 pF at VOUT (design notes, Loop at
+       ss_n40C_1v62 and 10 mA).
+     - ``loop`` and ``loadstep`` at the three corners, extracted: figures under R1. A2's wiring
+       took 3.8 deg at ff 1 mA and A1's 7 to 10 deg at ss 10 mA before the change.
+     - closed
    * - S3
      - With the clock stopped during power-down, READY rises at once at the next EN.
      - high
@@ -197,3 +199,138 @@ Second reading
      - ``make logic-tb``: EN low during the first soft enable, then EN high, gives the soft-enable
        outputs for the whole soft enable (nine cycles with the ramp on) before READY, failures = 0.
      - closed in the logic
+
+Review of the first whole build
+-------------------------------
+
+The extracted figures below come from ``signoff sim signoff/birate-ldo.toml BENCH --corner CORNER
+--samples 0`` with ldo_a1, ldo_a2, ldo_filter and ldo_trimdac simulated from their extracted
+netlists and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 26 30 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+     - Status
+   * - R1
+     - The loop rang at about 11 MHz through the 0.5 to 10 mA ramp, with 594 mV of undershoot.
+     - high
+     - A2 rebuilt as a wideband class-AB cell, I6 tracking the load through a pass replica, a 20 uA
+       minimum load, A1's nulling resistor made of poly (the switch alone was 114 kOhm at
+       ss_n40C_1v62), Cc 2.5 pF and 236 pF at VOUT. ``model/loop.py`` was written first.
+     - ``loop`` at no load, 0.1, 1, 2, 4, 6 and 10 mA, three corners, extracted: phase margin
+       48.3 deg or more from 0.1 to 10 mA (worst ff_105C_1v98, 2 mA; 49.3 deg at 1 mA), gain
+       margin 10.7 dB or more (ff, 6 mA). ``loadstep``, extracted: undershoot 46.1, 56.7 and 31.5
+       mV, overshoot 57.4, 63.5 and 44.8 mV at tt, ss and ff.
+     - closed; the aim of 50 mV and 55 deg is not reached
+   * - R2
+     - A2 was neither wideband nor class AB: gm 35 to 115 uS, 2.8 to 5.6 uA at 50 mV.
+     - high
+     - An input cell of flipped voltage followers on units of the constant-gm core's density,
+       cascoded mirrors and three cascoded output units a side.
+     - ``a2_dc``, extracted: gm 231.9, 181.9 and 301.6 uS at tt, ss and ff; 12.2, 10.1 and 15.2 uA
+       at 50 mV; 80.7, 52.2 and 106.2 uA of source (83.8, 59.0 and 109.9 uA of sink) at 300 mV.
+       ``a2_ac``, extracted: 18.6 to 20.8 deg of lag at 20 MHz.
+     - closed; the peak at ss is below the 60 uA aim
+   * - R3
+     - The regulator oscillated with no external load, and iq read the mean of a limit cycle.
+     - high
+     - A 20 uA minimum load in the divider (2 x 30 kOhm); ``iq`` prints VOUT's peak-to-peak, and the
+       rows no_load_margin (loop at no load, at least 30 deg) and gain_margin stand in the
+       configuration.
+     - ``loop --at iload=1e-9``, extracted: 33.3, 32.4 and 36.2 deg at tt, ss and ff.
+       ``iq``, extracted: VOUT 1.226 V with 49.6 mV peak-to-peak at tt and 1.429 V at ss in its
+       window, a slow decay after the soft enable's overshoot rather than a cycle; 2.6 mV at ff.
+     - the cycle is gone; idle settling and W4 open, listed
+   * - R4
+     - Start failed at ss and ff.
+     - high
+     - Cause: at the end of the search, CAL's fall, HOLD's release and the ramp's start came on one
+       edge, so the reconnected Miller capacitor dragged the gate down and VRS kept VREF's charge;
+       at ff VOUT then sat at VIN, a second state in which A2 with both inputs near VIN sank more
+       than A1's I6. Fix: two park cycles after the search (A1 off, VRS emptied), a bias-good
+       signal that holds the gate and the ramp, a two-section ramp, the preset from VOUT through
+       10 kOhm, and A2's nmos output units cascoded.
+     - ``function --samples 0``, extracted: 0.1 mA and 10 mA errors -0.38 and -0.51 % at tt,
+       +13.8 and -0.42 % at ss, -0.37 and -0.56 % at ff. On the schematic -0.11 and -0.31 % at
+       tt, -0.14 and -0.31 % at ss. At ss and 0.1 mA VOUT overshoots to 1.45 V in the soft enable
+       and PRESET falls with VFILT above VOUT. ``start``, extracted: cold start 10.3 to 11.7 us.
+     - fixed at ff; open at ss and 0.1 mA, listed (function, accuracy)
+   * - R5
+     - The warm wake could not meet 2 us by construction.
+     - high
+     - The wake's analog part follows EN through bias good, with the two-section ramp and no bleed;
+       the clock only ends PRESET and raises READY (4.25 us after EN).
+     - ``start``, extracted, leak=0 and leak=1: 1.90, 1.88 and 1.55 us at 10 mA (tt, ss, ff), but
+       3.75 to 3.83, 4.77 and 3.86 to 4.09 us at 0.1 mA, where the soft enable overshoots 93 to
+       219 mV.
+     - met at 10 mA; open at 0.1 mA, listed
+   * - R6
+     - m= copies shared one mismatch draw.
+     - medium
+     - Every matched device of A1 (bias diode, tail, I6), of the DAC (48 reference units) and of A2
+       is a separate instance, and the layout draws each as its own finger.
+     - ``a1_offset`` and ``a1_trim`` with 30 samples in the whole run (figures in the results
+       table of the README).
+     - closed
+   * - R7
+     - Supply rejection was far below the stretch row.
+     - medium
+     - None of its own; the faster loop raised it.
+     - ``psrr --at iload=1e-2``, extracted: 25.6, 22.5 and 27.3 dB at 100 kHz at tt, ss and ff
+       (stretch row 25 dB).
+     - open at ss, stretch row
+   * - R8
+     - The trim cover used the offset at typical.
+     - low
+     - ``a1_offset`` is sampled at all three corners, and trim_cover_sigma takes the largest sigma
+       against the half range at ss_n40C_1v62.
+     - ``a1_offset`` and ``a1_trim`` in the whole run (README results table).
+     - closed
+   * - W1
+     - With PRESET on, A2 fights the wake's ramp.
+     - high
+     - A2 stays enabled through the soft enable, and the preset runs from VOUT through 10 kOhm, so
+       VFILT lags VOUT by about 70 ns and A2 damps the ramp instead of fighting it (25 kOhm stalled
+       VOUT near 0.9 V at ss).
+     - ``start`` at 0.1 and 10 mA, three corners, extracted: figures under R5. The 10 mA wake
+       settles without a stall at every corner.
+     - closed at 10 mA; the 0.1 mA overshoot is R5's
+   * - W2
+     - The wake released HOLD and the ramp before the bias was up.
+     - high
+     - A bias-good signal (a unit of A1's bias mirror into 1.6 MOhm and two inverters) holds HOLD,
+       A1's equaliser and the ramp until A1 is biased, and A1's output rests at VIN in power-down.
+     - ``start``, ss_n40C_1v62, extracted: wake 1.88 us at 10 mA with a peak of 14 mV, cold
+       start 10.9 us.
+     - closed
+   * - W3
+     - Load-tracking I6 loads the gate and costs A1's gain.
+     - medium
+     - A1's mirror is cascoded, and the replica was cut from w=5 to w=3 (0.44 to 0.53 % of the
+       pass current at 10 mA), so M6's VGS moves less between the trim and 10 mA.
+     - ``loop``, extracted, operating points at 0.1 and 10 mA with a fixed code: VOUT moves
+       -0.17, -0.29 and -0.21 % at tt, ss and ff with the replica at w=3, against -0.25, -0.76
+       and -0.37 % at w=5. ``a1_track``, ss_n40C_1v62, schematic: the input shift from the trim's M6
+       current to that at 10 mA is -0.72 mV.
+     - open, listed under function_tt (first stage near 37 dB)
+   * - W4
+     - The I6 floor sits between no-load margin and A2's offset current.
+     - medium
+     - The 20 uA minimum load and A2's cascoded sink.
+     - ``loop --at iload=1e-9 --samples 8``, ss_n40C_1v62, extracted: 22.9 to 40.5 deg (sigma
+       6.8 deg), nominal 32.7 deg (run with the earlier 218 pF at VOUT, 3 kOhm Rz and w=5 replica). ``a2_offset`` with 30 samples, tt_27C_1v80, extracted: sigma
+       1.22 uA against the 0.5 uA that keeps 4 sigma below a third of I6.
+     - open, listed (no_load_stability)
+   * - W5
+     - The falling edge's overshoot rests on A2 beating M6's sink limit.
+     - medium
+     - The overshoot is set by the ramp's error at the end of the falling edge, dI/dt over
+       gm_p K_i, so Cc went from 4 to 2.5 pF; A2's 52 to 106 uA at 300 mV stays above the limiter.
+     - ``loadstep``, extracted: overshoot 57.4, 63.5 and 44.8 mV at tt, ss and ff (limit 80).
+     - closed
