@@ -510,6 +510,22 @@ netlists differ only in comments and in a logic flop that drove nothing. A faste
 sections of 42 and 28 kOhm) gave 1.55 us at 10 mA but 107 mV and 271 mV of cold-start overshoot,
 so it did not go in either.
 
+On the extracted core (A1 with the smaller Miller capacitor, the w=3 replica and 236 pF at VOUT)
+the light-load case got worse. The function bench at ss_n40C_1v62 reads +13.8 % at 0.1 mA: VOUT
+reaches 1.45 V in the soft enable, PRESET falls with VFILT at 1.42 V, and A2 then holds VOUT near
+VFILT, which decays by about 2 mV/us. The warm wake at 0.1 mA reads 3.75 to 4.77 us over the
+corners, while at 10 mA it is 1.55 to 1.90 us. With no load the iq bench finds VOUT still at
+1.226 V (tt_27C_1v80) and 1.429 V (ss_n40C_1v62) 50 us after EN.
+
+A1's search bias
+----------------
+
+On the extracted core the function bench at tt_27C_1v80 reads -0.38 % at 0.1 mA and code 12,
+against -0.11 % and code 14 on the schematic. Simulating one drawn block at a time gave -0.30 %
+(A1, code 13), -0.21 % (A2, code 14) and -0.31 % (filter and DAC, code 13). The comparator reads
+a small positive residual as zero (see the crossings entry below), so the search settles low, and
+any wiring that slows ITP widens that bias. The fix is open with the comparator's.
+
 A fifth soft-enable cycle gave -0.17 % at 0.1 mA but -0.65 % at 10 mA at ss_n40C_1v62, -0.50 % at
 ff_105C_1v98 and 4.24 us for the 0.1 mA wake at tt_27C_1v80, so the soft enable stays at four.
 

@@ -12,9 +12,9 @@ ngspice through d_cosim and Verilator.
  VIN ──┬───────────────────────────────────────────────────────────────┐
        │  ldo_bias ── 1 uA sinks ──> A1, A2, DAC                        │
        │                                                      ldo_pass  │
- VFB ──┴─[CAL: VREF]──> + ldo_a1 ──[iso]──┬── GATE ──> pfet 1000/0.15 ─┴── VOUT (200 pF MIM)
- VREF ─> ldo_softstart ─ VRS ──> -         │                │ R1 = R2 = 243 k ── VFB
-        ldo_trimdac ═ ITP/ITN ═> A1        │                └ bleed 1 mA (EN to READY)
+ VFB ──┴─[CAL: VREF]──> + ldo_a1 ──[iso]──┬── GATE ──> pfet 1000/0.15 ─┴── VOUT (236 pF MIM)
+ VREF ─> ldo_softstart ─ VRS ──> -         │                │ R1 = R2 = 30 k ── VFB (20 uA)
+        ldo_trimdac ═ ITP/ITN ═> A1        │                └ bleed 1 mA (search and park)
             ▲ T[4:0], HALF     A1 CMP ──> ldo_latch ── Q ──┐
             │                              │               │
    ldo_ctrl (d_cosim) <── CLK, EN, RST_N ──┼───────────────┘
@@ -23,14 +23,15 @@ ngspice through d_cosim and Verilator.
 
 ## Sequences
 
-A cold start (RST_N released, EN high) holds the pass gate off, settles A1 as a comparator, runs
-the trim search at two CLK cycles a bit and then the soft enable: A2 on with PRESET across the
-filter resistor, the bleed on, A1's reference ramped from 0 to VREF over five CLK cycles, then
-PRESET off, the bleed off and READY. Power-down (EN low) keeps the trim code. A warm wake runs the
-same soft enable with no search, so it does not rely on the VFILT held through power-down, which
-leaks toward 0.25 V at 105 C; this departs from the planned wake toward the held VFILT, which
-stuck near 0.83 V after such a leak (Design notes, "Warm wake toward a leaked VFILT").
-EN low clears the sequencer and READY at once, so a stopped clock cannot leave READY high.
+A cold start (RST_N released, EN high) holds the pass gate off, settles A1 as a comparator and
+runs the trim search at two CLK cycles a bit. The analog blocks are then parked for two cycles (A1
+off, so its clamps recharge the Miller capacitor and the ramp's capacitors are emptied), and the
+soft enable follows: a bias-good signal from A1's bias line releases the gate and A1's reference
+ramps from 0 to VREF through two RC sections, with A2 on and VFILT preset from VOUT through
+10 kOhm. The clock then ends PRESET and raises READY. Power-down (EN low) keeps the trim code. A
+warm wake runs the same analog sequence from EN through bias good, with no clock edge needed, and
+READY follows 4.25 us after EN. EN low clears the sequencer and READY at once, so a stopped clock
+cannot leave READY high.
 
 ## Results
 
@@ -99,7 +100,7 @@ on 8 cores in a fresh clone with an empty HOME (2026-12-24), against an aim of 3
 | `scripts/` | Measurement code: the raw-file reader, settling and loop-gain measures |
 | `tests/` | pytest tests of the measurement code, the logic testbenches, test decks in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configuration, the locked limits, the drawn cells' configurations and the pending list |
-| `layout/` | `draw_core.py`, the klayout.db script that draws ldo_a1, ldo_filter and ldo_trimdac into `build/gds` |
+| `layout/` | `draw_core.py`, the klayout.db script that draws ldo_a1, ldo_a2, ldo_filter and ldo_trimdac into `build/gds`, and `plot_core.py`, which makes `doc/layout_core.png` |
 | `model/` | `loop.py`, the two-path small-signal loop with its parameters read from the block benches |
-| `crossings/` | A configuration at the crossings of the supply, temperature and passive ranges, kept out of the sign-off |
-| `doc/` | Design notes and the design-review table |
+| `crossings/` | A configuration at the crossings of the supply, temperature and passive ranges, kept out of the sign-off and run by `make -j3 crossings` |
+| `doc/` | Design notes, the design-review table and the picture of the drawn core |
