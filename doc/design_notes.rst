@@ -517,6 +517,14 @@ VFILT, which decays by about 2 mV/us. The warm wake at 0.1 mA reads 3.75 to 4.77
 corners, while at 10 mA it is 1.55 to 1.90 us. With no load the iq bench finds VOUT still at
 1.226 V (tt_27C_1v80) and 1.429 V (ss_n40C_1v62) 50 us after EN.
 
+The waveforms of that function run at ss_n40C_1v62 show the sequence. After bias good the gate
+must fall from 1.62 V to about 0.72 V before the cold pass device conducts, and A1 winds up on
+the way (ITP at 1.2 V at 11.5 us). VOUT then jumps to 1.57 V and is at 1.445 V when the ramp is
+bypassed. A1 answers with ITP at 0.01 V and its full I6 of 5.4 uA into the gate, but A2, with
+VOUT 6 to 40 mV under the VFILT it last saw, sinks more than that, so the gate stays at 0.73 V
+and CMP at 0.79 V. A longer PRESET phase, or a ramp held until the gate reaches the pass
+device's threshold, is the next thing to try.
+
 A1's search bias
 ----------------
 
