@@ -275,8 +275,8 @@ netlists and the other blocks as schematics.
      - medium
      - Every matched device of A1 (bias diode, tail, I6), of the DAC (48 reference units) and of A2
        is a separate instance, and the layout draws each as its own finger.
-     - ``a1_offset`` and ``a1_trim`` with 30 samples in the whole run (figures in the results
-       table of the README).
+     - ``a1_offset`` with 30 samples, extracted A1: sigma 1.41 to 1.43 mV over the corners (1.03
+       mV with the m= copies of the first build, one draw for all copies).
      - closed
    * - R7
      - Supply rejection was far below the stretch row.
@@ -288,9 +288,11 @@ netlists and the other blocks as schematics.
    * - R8
      - The trim cover used the offset at typical.
      - low
-     - ``a1_offset`` is sampled at all three corners, and trim_cover_sigma takes the largest sigma
-       against the half range at ss_n40C_1v62.
-     - ``a1_offset`` and ``a1_trim`` in the whole run (README results table).
+     - ``a1_offset`` was run with 30 samples at all three corners. The information row of the
+       sign-off samples it at tt_27C_1v80 only, as the locked limits set it.
+     - ``a1_offset --samples 30``, extracted A1: sigma 1.43 mV at tt_27C_1v80 (whole run), 1.41 mV
+       at ss_n40C_1v62 and 1.42 mV at ff_105C_1v98. ``a1_trim``: half range 6.80 mV at
+       ss_n40C_1v62, so the cover is 4.77 sigma with the largest sigma (goal at least 4).
      - closed
    * - W1
      - With PRESET on, A2 fights the wake's ramp.

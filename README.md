@@ -36,41 +36,48 @@ cannot leave READY high.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/birate-ldo.toml` of `.ci/run` in a
-fresh clone (2026-12-24). ldo_a1, ldo_filter and ldo_trimdac are drawn, so every bench simulates
-their extracted netlists, and the other blocks are simulated from their schematics with junction
-areas and estimated wire loads. The model's load-step part is not written yet. Limits are those of
-the birate-ldo specification.
+fresh clone (2026-12-24). ldo_a1, ldo_a2, ldo_filter and ldo_trimdac are drawn, so every bench
+simulates their extracted netlists; the pass device, the output capacitor and the other blocks are
+simulated from their schematics (signoff labels such a mixed run "schematic" in its values). The
+model's load-step part is not written yet. Limits are those of the birate-ldo specification, and
+`signoff/pending` gives the reason for every row not met.
 
 | Row (limit) | Figure at tt_27C_1v80 | Worst over the three corners | Bench | Status |
 |---|---|---|---|---|
-| Output error after calibration, typical (0.5 %) | 0.565 % | | function | pending |
-| Output error after calibration, every corner (0.5 %) | 0.565 % | 64.6 % at ff_105C_1v98 | function | pending |
-| Output error, every corner and 8 mismatch samples (0.5 %) | 4.54 % worst of 8 | 64.8 % at ff_105C_1v98 | function | pending |
-| Undershoot, 0.5 to 10 mA in 1 us (80 mV) | 69.6 mV | 74.3 mV at ss_n40C_1v62 | loadstep | met |
-| Overshoot, 10 to 0.5 mA in 1 us (80 mV) | 80.4 mV | 80.4 mV at tt_27C_1v80 | loadstep | pending |
-| Phase margin at 0.1, 1, 10 mA (45 deg) | 68.8, 70.1, 102.3 deg | 6.0 deg at ss_n40C_1v62, 10 mA | loop | pending |
-| Cold start to 1 % at 0.1 and 10 mA (20 us) | 12.5, 10.8 us | 12.5 us at tt_27C_1v80 | start | met |
-| Warm wake to 1 % at 0.1 and 10 mA (2 us) | 4.78, 4.32 us | 7.45 us at ss_n40C_1v62, 0.1 mA | start | pending |
-| Quiescent current, no load (80 uA) | 73.0 uA | | iq | met |
+| Output error after calibration, typical (0.5 %) | 0.506 % | | function | pending |
+| Output error after calibration, every corner (0.5 %) | 0.506 % | 13.8 % at ss_n40C_1v62, 0.1 mA | function | pending |
+| Output error, every corner and 8 mismatch samples (0.5 %) | 0.40 to 12.4 % | 19.9 % at ss_n40C_1v62 | function | pending |
+| Undershoot, 0.5 to 10 mA in 1 us (80 mV) | 46.1 mV | 56.7 mV at ss_n40C_1v62 | loadstep | met |
+| Overshoot, 10 to 0.5 mA in 1 us (80 mV) | 57.4 mV | 63.5 mV at ss_n40C_1v62 | loadstep | met |
+| Phase margin at 0.1, 1, 10 mA (45 deg) | 57.8, 65.0, 96.2 deg | 49.3 deg at ff_105C_1v98, 1 mA | loop | met |
+| Cold start to 1 % at 0.1 and 10 mA (20 us) | 11.7, 10.7 us | 11.7 us at tt_27C_1v80 | start | met |
+| Warm wake to 1 % at 0.1 and 10 mA (2 us) | 3.75, 1.90 us | 4.77 us at ss_n40C_1v62, 0.1 mA | start | pending |
+| Warm wake with VFILT leaked to 0.25 V (2 us) | 3.83, 1.90 us | 4.78 us at ss_n40C_1v62, 0.1 mA | start, leak=1 | pending |
+| Step straight after a wake's READY, clock stopped (80 mV) | 56.5 mV | 56.5 mV at tt_27C_1v80 | wake_step | met |
+| Quiescent current, no load (80 uA) | 74.2 uA | | iq | met, read before VOUT settles (pending idle_settling) |
 | A1 tail margin at 0.6 V common mode (0 mV) | 596 mV | 222 mV at ss_n40C_1v62 | a1_headroom | met |
 | Bias start, EN to 90 % (1 us) | 0.040 us | 0.113 us at ss_n40C_1v62 | bias | met |
 | Outputs unknown after reset (0) | 0 | | logic_reset | met |
+| Phase margin with no external load (own row, 30 deg) | 33.3 deg | 32.4 deg at ss_n40C_1v62 | loop | met |
+| Gain margin, no load to 10 mA (own row, 10 dB) | 12.6 dB | 10.7 dB at ff_105C_1v98, 6 mA | loop | met |
 | Model undershoot against transistors (20 %) | | | model | pending, no load-step model |
 | Logic bench against the model (0 failures, 32 cases) | | | logic | pending, no model |
 | Routed logic: violations, slow and fast slack | | | flow | pending, no flow |
-| Supply rejection at 100 kHz, 10 mA (stretch, 25 dB) | 21.6 dB | 19.1 dB at ss_n40C_1v62 | psrr | missed, stretch |
-| Power-down current at 27 C (stretch, 1 uA) | 0.010 uA | | pd | met, stretch |
-| A1 offset before trim, sigma of 30 samples (information) | 1.37 mV | | a1_offset | information |
-| Trim half range at A1's input (information, goal 4 sigma) | 8.10 mV | 6.80 mV at ss_n40C_1v62 (4.9 sigma) | a1_trim | information |
-| Output noise 10 Hz to 100 kHz at 10 mA, an estimate from .noise | 28.5 uV | 30.8 uV at ff_105C_1v98 | noise | information |
-| Warm wake with VFILT leaked to 0.25 V (2 us) | 4.78, 4.32 us | 7.45 us at ss_n40C_1v62 | start, leak=1 | pending |
-| Step straight after a wake's READY, clock stopped (80 mV) | 92.8 mV | 100.8 mV at ss_n40C_1v62 | wake_step | pending |
+| Supply rejection at 100 kHz, 10 mA (stretch, 25 dB) | 26.0 dB | 16.9 dB at ss_n40C_1v62 | psrr | missed, stretch |
+| Power-down current at 27 C (stretch, 1 uA) | 0.009 uA | | pd | met, stretch |
+| A1 offset before trim, sigma of 30 samples (information) | 1.43 mV | | a1_offset | information |
+| Trim half range at A1's input (information, goal 4 sigma) | 8.10 mV | 6.80 mV at ss_n40C_1v62 (4.77 sigma) | a1_trim | information |
+| Output noise 10 Hz to 100 kHz at 10 mA, an estimate from .noise | 28.5 uV | 44.8 uV at ss_n40C_1v62 | noise | information |
 
 Each drawn cell also has a configuration of kind analog of its own, which passes DRC, LVS and one
-row (`signoff/ldo_a1.toml`: tail margin 222 mV at worst; `signoff/ldo_filter.toml`: tau 13.7 us at
-worst; `signoff/ldo_trimdac.toml`: every code step 0.997 to 1.0004 LSB). The planted fault of A2's
-swapped inputs is listed as pending, because the phase-margin row that catches it fails without it;
-the trim code without its reset is caught by the reset test.
+row: `signoff/ldo_a1.toml` (tail margin 222 mV at worst), `signoff/ldo_a2.toml` (gm at least
+150 uS on a stand-in bias), `signoff/ldo_filter.toml` (tau at least 10 us) and
+`signoff/ldo_trimdac.toml` (every code step 0.997 to 1.0004 LSB). The planted faults are caught:
+A2's swapped inputs by the undershoot row, the trim code without its reset by the reset test, and
+the DAC's bit-3 track drawn on bit 1's by the DAC's LVS. The drawn core is in
+`doc/layout_core.png` (made by `make layout-png`).
+
+![Drawn core](doc/layout_core.png)
 
 ## Running it
 
