@@ -94,7 +94,7 @@ make test    # unit tests, logic testbenches and the whole signoff run
 ```
 
 `make sim` builds the Verilated logic and runs the function bench at tt_27C_1v80. `make test` is
-what CI runs (`.ci/run`, which also installs the Python packages). The whole of `.ci/run` took 2108 s
+what CI runs (`.ci/run`, which also installs the Python packages). The whole of `.ci/run` took 866 s
 on 8 cores in a fresh clone with an empty HOME (2026-12-24), against an aim of 30 minutes.
 
 ## Layout of the tree
