@@ -525,6 +525,15 @@ VOUT 6 to 40 mV under the VFILT it last saw, sinks more than that, so the gate s
 and CMP at 0.79 V. A longer PRESET phase, or a ramp held until the gate reaches the pass
 device's threshold, is the next thing to try.
 
+The soft enable now runs six cycles with PRESET on instead of four, so A1 brings VOUT back from
+the overshoot while A2 still sees VFILT following VOUT. The function bench on the extracted core
+then reads -0.29 and -0.46 % at ss_n40C_1v62 (was +13.8 and -0.42 %), +0.17 and -0.48 % at
+tt_27C_1v80 (was -0.38 and -0.51 %) and -0.35 and -0.56 % at ff_105C_1v98, at 0.1 and 10 mA. The
+price is the light-load wake: start at 0.1 mA reads 8.7 us at tt_27C_1v80 and 7.1 us at
+ss_n40C_1v62 (was 3.7 and 4.8 us), because PRESET now falls while VOUT is still high from the
+overshoot of up to 390 mV and only the load discharges it. The wake stays listed, and the overshoot
+at the pass device's threshold is still the cause to remove.
+
 A1's search bias
 ----------------
 

@@ -11,7 +11,7 @@
 module ldo_ctrl #(
     parameter int SETTLE_CYCLES = 3,
     parameter int PARK_CYCLES   = 2,
-    parameter int SOFT_CYCLES   = 4
+    parameter int SOFT_CYCLES   = 6
 ) (
     input  logic       clk,
     input  logic       en,

@@ -5,7 +5,7 @@ module ldo_ctrl_tb;
 
     localparam int SETTLE_CYCLES = 3;
     localparam int PARK_CYCLES   = 2;
-    localparam int SOFT_CYCLES   = 4;
+    localparam int SOFT_CYCLES   = 6;
     // Cycles with the ramp on besides SOFT at a wake: two of the EN synchroniser and one in IDLE
     localparam int SOFT_EXTRA    = 3;
     localparam int TIMEOUT       = 80;

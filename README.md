@@ -30,7 +30,7 @@ soft enable follows: a bias-good signal from A1's bias line releases the gate an
 ramps from 0 to VREF through two RC sections, with A2 on and VFILT preset from VOUT through
 10 kOhm. The clock then ends PRESET and raises READY. Power-down (EN low) keeps the trim code. A
 warm wake runs the same analog sequence from EN through bias good, with no clock edge needed, and
-READY follows 4.25 us after EN. EN low clears the sequencer and READY at once, so a stopped clock
+READY follows 5.25 us after EN. EN low clears the sequencer and READY at once, so a stopped clock
 cannot leave READY high.
 
 ## Results
