@@ -244,8 +244,9 @@ netlists and the other blocks as schematics.
        rows no_load_margin (loop at no load, at least 30 deg) and gain_margin stand in the
        configuration.
      - ``loop --at iload=1e-9``, extracted: 33.3, 32.4 and 36.2 deg at tt, ss and ff.
-       ``iq``, extracted: VOUT 1.226 V with 49.6 mV peak-to-peak at tt and 1.429 V at ss in its
-       window, a slow decay after the soft enable's overshoot rather than a cycle; 2.6 mV at ff.
+       ``iq``, extracted: VOUT 1.196 V with 0.24 mV peak-to-peak at tt and 0.05 mV at ff; at ss
+       VOUT is still 1.324 V in the window, a slow decay after the soft enable's overshoot rather
+       than a cycle.
      - the cycle is gone; idle settling and W4 open, listed
    * - R4
      - Start failed at ss and ff.
@@ -255,20 +256,20 @@ netlists and the other blocks as schematics.
        at ff VOUT then sat at VIN, a second state in which A2 with both inputs near VIN sank more
        than A1's I6. Fix: two park cycles after the search (A1 off, VRS emptied), a bias-good
        signal that holds the gate and the ramp, a two-section ramp, the preset from VOUT through
-       10 kOhm, and A2's nmos output units cascoded.
-     - ``function --samples 0``, extracted: 0.1 mA and 10 mA errors -0.38 and -0.51 % at tt,
-       +13.8 and -0.42 % at ss, -0.37 and -0.56 % at ff. On the schematic -0.11 and -0.31 % at
-       tt, -0.14 and -0.31 % at ss. At ss and 0.1 mA VOUT overshoots to 1.45 V in the soft enable
-       and PRESET falls with VFILT above VOUT. ``start``, extracted: cold start 10.3 to 11.7 us.
-     - fixed at ff; open at ss and 0.1 mA, listed (function, accuracy)
+       10 kOhm, six soft-enable cycles with PRESET on, and A2's nmos output units cascoded.
+     - ``function``, whole run: 0.483, 0.464 and 0.555 % at tt, ss and ff (the ff figure at
+       10 mA). With four soft cycles ss read 13.8 % at 0.1 mA, because VOUT overshot to 1.45 V and
+       PRESET fell with VFILT above VOUT. With 8 samples 0.39 to 14.9 %. ``start``: cold start
+       10.3 to 13.7 us.
+     - fixed at the cause; ff at 10 mA and the samples open, listed (function, accuracy)
    * - R5
      - The warm wake could not meet 2 us by construction.
      - high
      - The wake's analog part follows EN through bias good, with the two-section ramp and no bleed;
-       the clock only ends PRESET and raises READY (4.25 us after EN).
-     - ``start``, extracted, leak=0 and leak=1: 1.90, 1.88 and 1.55 us at 10 mA (tt, ss, ff), but
-       3.75 to 3.83, 4.77 and 3.86 to 4.09 us at 0.1 mA, where the soft enable overshoots 93 to
-       219 mV.
+       the clock only ends PRESET and raises READY (5.25 us after EN).
+     - ``start``, whole run, leak=0 and leak=1: 1.90, 1.88 and 1.55 us at 10 mA (tt, ss, ff), but
+       8.67, 7.13 and 9.35 us at 0.1 mA, where the soft enable overshoots up to 390 mV (3.7 to
+       4.8 us with four soft cycles).
      - met at 10 mA; open at 0.1 mA, listed
    * - R6
      - m= copies shared one mismatch draw.
@@ -308,8 +309,7 @@ netlists and the other blocks as schematics.
      - high
      - A bias-good signal (a unit of A1's bias mirror into 1.6 MOhm and two inverters) holds HOLD,
        A1's equaliser and the ramp until A1 is biased, and A1's output rests at VIN in power-down.
-     - ``start``, ss_n40C_1v62, extracted: wake 1.88 us at 10 mA with a peak of 14 mV, cold
-       start 10.9 us.
+     - ``start``, ss_n40C_1v62, whole run: wake 1.88 us at 10 mA, cold start 11.1 us.
      - closed
    * - W3
      - Load-tracking I6 loads the gate and costs A1's gain.

@@ -44,17 +44,17 @@ model's load-step part is not written yet. Limits are those of the birate-ldo sp
 
 | Row (limit) | Figure at tt_27C_1v80 | Worst over the three corners | Bench | Status |
 |---|---|---|---|---|
-| Output error after calibration, typical (0.5 %) | 0.506 % | | function | pending |
-| Output error after calibration, every corner (0.5 %) | 0.506 % | 13.8 % at ss_n40C_1v62, 0.1 mA | function | pending |
-| Output error, every corner and 8 mismatch samples (0.5 %) | 0.40 to 12.4 % | 19.9 % at ss_n40C_1v62 | function | pending |
+| Output error after calibration, typical (0.5 %) | 0.483 % | | function | met |
+| Output error after calibration, every corner (0.5 %) | 0.483 % | 0.555 % at ff_105C_1v98, 10 mA | function | pending |
+| Output error, every corner and 8 mismatch samples (0.5 %) | 0.42 to 4.85 % | 14.9 % at ss_n40C_1v62 | function | pending |
 | Undershoot, 0.5 to 10 mA in 1 us (80 mV) | 46.1 mV | 56.7 mV at ss_n40C_1v62 | loadstep | met |
 | Overshoot, 10 to 0.5 mA in 1 us (80 mV) | 57.4 mV | 63.5 mV at ss_n40C_1v62 | loadstep | met |
 | Phase margin at 0.1, 1, 10 mA (45 deg) | 57.8, 65.0, 96.2 deg | 49.3 deg at ff_105C_1v98, 1 mA | loop | met |
-| Cold start to 1 % at 0.1 and 10 mA (20 us) | 11.7, 10.7 us | 11.7 us at tt_27C_1v80 | start | met |
-| Warm wake to 1 % at 0.1 and 10 mA (2 us) | 3.75, 1.90 us | 4.77 us at ss_n40C_1v62, 0.1 mA | start | pending |
-| Warm wake with VFILT leaked to 0.25 V (2 us) | 3.83, 1.90 us | 4.78 us at ss_n40C_1v62, 0.1 mA | start, leak=1 | pending |
-| Step straight after a wake's READY, clock stopped (80 mV) | 56.5 mV | 56.5 mV at tt_27C_1v80 | wake_step | met |
-| Quiescent current, no load (80 uA) | 74.2 uA | | iq | met, read before VOUT settles (pending idle_settling) |
+| Cold start to 1 % at 0.1 and 10 mA (20 us) | 12.9, 10.7 us | 13.7 us at ss_n40C_1v62, 0.1 mA | start | met |
+| Warm wake to 1 % at 0.1 and 10 mA (2 us) | 8.67, 1.90 us | 9.35 us at ff_105C_1v98, 0.1 mA | start | pending |
+| Warm wake with VFILT leaked to 0.25 V (2 us) | 8.67, 1.90 us | 9.35 us at ff_105C_1v98, 0.1 mA | start, leak=1 | pending |
+| Step straight after a wake's READY, clock stopped (80 mV) | 48.7 mV | 55.9 mV at ss_n40C_1v62 | wake_step | met |
+| Quiescent current, no load (80 uA) | 74.1 uA | | iq | met |
 | A1 tail margin at 0.6 V common mode (0 mV) | 596 mV | 222 mV at ss_n40C_1v62 | a1_headroom | met |
 | Bias start, EN to 90 % (1 us) | 0.040 us | 0.113 us at ss_n40C_1v62 | bias | met |
 | Outputs unknown after reset (0) | 0 | | logic_reset | met |
@@ -64,7 +64,7 @@ model's load-step part is not written yet. Limits are those of the birate-ldo sp
 | Logic bench against the model (0 failures, 32 cases) | | | logic | pending, no model |
 | Routed logic: violations, slow and fast slack | | | flow | pending, no flow |
 | Supply rejection at 100 kHz, 10 mA (stretch, 25 dB) | 26.0 dB | 16.9 dB at ss_n40C_1v62 | psrr | missed, stretch |
-| Power-down current at 27 C (stretch, 1 uA) | 0.009 uA | | pd | met, stretch |
+| Power-down current at 27 C (stretch, 1 uA) | 0.010 uA | | pd | met, stretch |
 | A1 offset before trim, sigma of 30 samples (information) | 1.43 mV | | a1_offset | information |
 | Trim half range at A1's input (information, goal 4 sigma) | 8.10 mV | 6.80 mV at ss_n40C_1v62 (4.77 sigma) | a1_trim | information |
 | Output noise 10 Hz to 100 kHz at 10 mA, an estimate from .noise | 28.5 uV | 44.8 uV at ss_n40C_1v62 | noise | information |
@@ -94,7 +94,7 @@ make test    # unit tests, logic testbenches and the whole signoff run
 ```
 
 `make sim` builds the Verilated logic and runs the function bench at tt_27C_1v80. `make test` is
-what CI runs (`.ci/run`, which also installs the Python packages). The whole of `.ci/run` took 866 s
+what CI runs (`.ci/run`, which also installs the Python packages). The whole of `.ci/run` took 666 s
 on 8 cores in a fresh clone with an empty HOME (2026-12-24), against an aim of 30 minutes.
 
 ## Layout of the tree
