@@ -129,6 +129,19 @@ module ldo_ctrl_tb;
               $sformatf("offset %0.2f LSB gave code %0d, expected %0d", quarters / 4.0, trim, expected_code(quarters)));
     endtask
 
+    // from reset, a cold start up to the park phase after the search
+    task automatic start_to_park(input int quarters, output int cycles);
+        reset_all();
+        offset_quarters = quarters;
+        en = 1'b1;
+        #10;
+        cycles = 0;
+        while (analog_en && cycles < TIMEOUT) begin
+            cycle();
+            cycles++;
+        end
+    endtask
+
     int cycles, kept;
 
     initial begin
@@ -213,15 +226,7 @@ module ldo_ctrl_tb;
         check(soft_cycles == SOFT_CYCLES + SOFT_EXTRA, $sformatf("soft enable ran %0d cycles", soft_cycles));
 
         // EN low in the park phase, then a wake: the code is kept and no search runs
-        reset_all();
-        offset_quarters = 66;
-        en = 1'b1;
-        #10;
-        cycles = 0;
-        while (analog_en && cycles < TIMEOUT) begin
-            cycle();
-            cycles++;
-        end
+        start_to_park(66, cycles);
         check(!analog_en && !cal && hold, "no park phase after the search");
         cycle();
         en = 1'b0;
@@ -235,15 +240,7 @@ module ldo_ctrl_tb;
         check(trim == expected_code(66), "code changed after an interrupted park phase");
 
         // CLK stopped in the park phase: the analog blocks stay parked and the gate held
-        reset_all();
-        offset_quarters = 12;
-        en = 1'b1;
-        #10;
-        cycles = 0;
-        while (analog_en && cycles < TIMEOUT) begin
-            cycle();
-            cycles++;
-        end
+        start_to_park(12, cycles);
         #5000 check(!analog_en && hold && !a2en && !ssen && !ready, "park phase left with CLK stopped");
         clear_counters();
         wait_ready(cycles);
