@@ -5,7 +5,7 @@ RTL := rtl/ldo_ctrl.sv
 COSIM_TOP := rtl/ldo_ctrl_cosim.sv
 COSIM_LIB := $(BUILD)/cosim/ldo_ctrl_cosim.so
 
-.PHONY: all cosim layout layout-png logic-tb logic-reset logic-powerup synth-check sim test review clean
+.PHONY: all cosim layout layout-png logic-tb logic-reset logic-powerup logic-model synth-check flow sim test review plots clean
 
 all: cosim
 
@@ -40,6 +40,17 @@ logic-tb logic-reset logic-powerup:
 	iverilog -g2012 -o $(BUILD)/logic/$(TB).vvp tests/$(TB).sv $(RTL)
 	vvp -n $(BUILD)/logic/$(TB).vvp
 
+# Icarus testbench of the search logic against the cases that the trim model writes
+logic-model:
+	mkdir -p $(BUILD)/logic
+	python3 -m model.trim cases $(BUILD)/logic/trim_cases.txt
+	iverilog -g2012 -o $(BUILD)/logic/ldo_ctrl_model_tb.vvp tests/ldo_ctrl_model_tb.sv $(RTL)
+	vvp -n $(BUILD)/logic/ldo_ctrl_model_tb.vvp +cases=$(BUILD)/logic/trim_cases.txt
+
+# Routed logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	bash flow/run.sh
+
 synth-check:
 	mkdir -p $(BUILD)/synth
 	yosys -q -p "read_slang $(RTL); synth -top ldo_ctrl; check -assert; tee -o $(BUILD)/synth/ldo_ctrl_stat.txt stat"
@@ -60,6 +71,10 @@ test: cosim layout
 	signoff run signoff/ldo_a1.toml
 	signoff run signoff/ldo_a2.toml
 	signoff run signoff/birate-ldo.toml
+
+# Datasheet figures in doc/ from the tt_27C_1v80 runs of loadstep, loop and start (runs in build/plots)
+plots: cosim layout
+	python3 scripts/plot_datasheet.py
 
 # Runs of the Design review table, logs in build/review
 SIM := signoff sim signoff/birate-ldo.toml

@@ -21,6 +21,7 @@ iload vout 0 pwl(0 0 20u 0 21u 9.5m 40u 9.5m 41u 0)
 .control
 save v(vout) v(xdut.xcore.gate) v(xdut.xcore.vfilt) i(vsup)
 tran 5n 60u
+write loadstep.raw v(vout) v(xdut.xcore.gate) i(vsup)
 meas tran vpre avg v(vout) from=18u to=20u
 meas tran vmin min v(vout) from=20u to=40u
 meas tran vmax max v(vout) from=40u to=60u
