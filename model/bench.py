@@ -6,7 +6,6 @@ Run by the sign-off as the command bench `model`, which sets the corner's header
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import replace
 
 import numpy as np
 
@@ -22,9 +21,6 @@ STARTS, START_SEED = 1000, 1
 # The comparator's memory is not simulated here, because a1_cmp's DC sweeps take minutes. Its
 # largest wrong read at the 0.5 us strobe over every corner and crossing is 0.25 LSB.
 MEMORY_LSB = 0.25
-
-# A1's sink limiter: 30 times ITRK, which is 1 uA plus the tracking mirror's 2.3 uA at 10 mA
-LIMIT_FLOOR, LIMIT_PER_AMP = 30e-6, 30 * 2.3e-6 / 10e-3
 
 
 def simulate(corner):
@@ -43,7 +39,23 @@ def simulate(corner):
         jobs[f"pass_{load:g}"] = lambda load=load: blocks.pass_stage(corner, load)
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
-        return {name: future.result() for name, future in futures.items()}
+        results = {name: future.result() for name, future in futures.items()}
+
+    # A1's output stage at the gate voltage where the load step starts
+    gate = spice.need(results[f"pass_{STEP_LOW:g}"], "vgate_v", "pass_dc")
+    itp, floor, track = blocks.sink_transfer(corner, gate)
+    results["output"] = step.Output(itp, floor, track)
+    return results
+
+
+def effective_a1(results):
+    """A1's figures with M6's gm taken through its limiter, from the output stage's table.
+
+    a1_track's two operating points carry I6, and I6 plus 32 uA at the 10 mA limit.
+    """
+    output = results["output"]
+    return {**results["a1"], "gm6_us": output.slope(0.0, 0.0) * 1e6,
+            "gm6_track_us": output.slope(-32e-6, 10e-3) * 1e6}
 
 
 def step_stage(results, loops):
@@ -51,22 +63,20 @@ def step_stage(results, loops):
     a1 = results["a1"]
     gate, current, replica = results["transfer"]
     order = np.argsort(gate)
-    difference, a2_current = results["a2_transfer"]
-    a2_current = a2_current - np.interp(0.0, difference, a2_current)
+    difference, a2_gates, a2_current = results["a2_transfer"]
     heavy = loops[1e-2]
     low_pass = results[f"pass_{5e-4:g}"]
     pass_loads = np.array([max(load, 1e-9) for load in LOADS])
+    conductances = np.array([1e-3 / results[f"pass_{load:g}"]["ro_kohm"] for load in LOADS])
     gate_caps = np.array([results[f"pass_{load:g}"]["cgate_pf"] for load in LOADS]) * 1e-12
-    i6 = a1["i6_ua"] * 1e-6
-    gm6_low, gm6_high = a1["gm6_us"] * 1e-6, a1["gm6_track_us"] * 1e-6
     stage = step.Stage(
         pass_current=step.Table(gate[order], current[order]),
         replica=step.Table(gate[order], replica[order]),
-        gout=1 / (low_pass["ro_kohm"] * 1e3) + 1 / STEP_LOAD_RESISTOR
-        + low_pass["divider_ua"] * 1e-6 / 1.2,
+        gds=step.Table(pass_loads, conductances),
+        gload=1 / STEP_LOAD_RESISTOR + low_pass["divider_ua"] * 1e-6 / 1.2,
         c_out=low_pass["cout_pf"] * 1e-12,
         c_gate=step.Table(pass_loads, gate_caps + heavy.c2),
-        a2=step.Table(difference, a2_current),
+        a2=step.Grid(difference, a2_gates, a2_current),
         f_a2=heavy.f_a2,
         tau=heavy.tau,
         gm1=heavy.gm1,
@@ -75,22 +85,17 @@ def step_stage(results, loops):
         c1=heavy.c1,
         cc=heavy.cc,
         rz=heavy.rz,
-        i6=i6,
         g2=heavy.g2,
         beta=heavy.beta,
-        sink=None,
+        output=results["output"],
     )
-    gate_low = step.gate_for(stage, STEP_LOW)
-    operating = i6 + float(stage.replica(gate_low))
-    sink = step.fit_sink(i6, gm6_low, i6 + 32e-6, gm6_high, operating, LIMIT_FLOOR,
-                         LIMIT_PER_AMP)
-    return replace(stage, sink=sink)
+    return stage
 
 
 def main():
     corner = spice.Corner.from_environment()
     results = simulate(corner)
-    a1 = results["a1"]
+    a1 = effective_a1(results)
 
     # small-signal loop at each load
     loops = {load: loop.loop_at(load, results[f"pass_{load:g}"], a1, results["a2"],

@@ -25,6 +25,7 @@ def a1_probes(text):
     i6 = netlist.mosfets(text, "ldo_a1", "sky130_fd_pr__pfet_01v8", "cmp", "ib", "vin")
     switch = netlist.mosfets(text, "ldo_a1", "sky130_fd_pr__nfet_01v8", "mz", "calb", "itp")
     resistor = netlist.resistors(text, "ldo_a1", "mc", "mz")
+    miller = netlist.capacitors(text, "ldo_a1", "mc", "cmp")
     if len(resistor) != 1:
         raise ModelError("A1's nulling resistor is not one device")
     ids = " + ".join(f"abs(@m.{A1}.{d.name}.m{d.model}[id])" for d in i6)
@@ -32,6 +33,7 @@ def a1_probes(text):
         "gm1_us": netlist.mosfet_sum(A1, pair, "gm", 1e6),
         "gm6_us": netlist.mosfet_sum(A1, m6, "gm", 1e6),
         "c1_pf": netlist.mosfet_sum(A1, m6, "cgg", 1e12),
+        "cc_pf": netlist.capacitor_sum(A1, miller, 1e12),
         "i6_ua": f"({ids})*1e6",
         "i_pair_ua": "(" + " + ".join(f"abs(@m.{A1}.{d.name}.m{d.model}[id])" for d in pair)
                      + ")*1e6",
@@ -76,6 +78,31 @@ echo "gm6_track_us = $&gm6hi"
     return figures
 
 
+def sink_transfer(corner, gate):
+    """A1's second stage with its limiter: net current out of GATE against ITP, at two limits.
+
+    ITP and GATE are forced, so the table holds M6 through the limiter less I6, at the limiter's
+    no-load current and at the tracking current of 10 mA.
+    """
+    tables = []
+    for name, extra in (("floor", 0), ("track", 2.3e-6)):
+        table = os.path.join(corner.folder, "model", f"sink_{name}.txt")
+        body = circuit("benches/a1_open.inc", corner.root) + f"""
+vitp itp 0 dc 0.5
+vgf gate 0 dc {gate:.4f}
+.control
+alter ilimit dc = {extra:g}
+dc vitp 0.2 {corner.vdd:g} 1m
+let inet = i(vgf)
+wrdata {table} inet
+.endc
+"""
+        spice.run(corner, f"sink_{name}", body)
+        itp, (current,) = spice.read_table(table, 1)
+        tables.append(current)
+    return itp, tables[0], tables[1]
+
+
 def pass_stage(corner, load):
     return spice.run(corner, f"pass_{load:g}", spice.bench_body("benches/pass_dc.sp", corner.root,
                                                                  {"iload": 1}),
@@ -100,18 +127,24 @@ wrdata {table} ipass irep
 
 
 def a2_transfer(corner):
-    """A2's output current into a held gate against its input difference."""
+    """A2's output current against its input difference, at gate voltages over the pass range."""
     table = os.path.join(corner.folder, "model", "a2_transfer.txt")
+    top = round(corner.vdd - 0.2, 1)
     body = circuit("benches/a2_dc.sp", corner.root) + f"""
 .control
-dc vdiff -0.5 0.5 0.002
+dc vdiff -0.5 0.5 0.005 vgate 0.3 {top:g} 0.1
 let iout = i(vmeas)
-wrdata {table} iout
+wrdata {table} iout v(gate)
 .endc
 """
     spice.run(corner, "a2_transfer", body)
-    difference, (current,) = spice.read_table(table, 1)
-    return difference, current
+    difference, (current, gate) = spice.read_table(table, 2)
+    gates = np.unique(np.round(gate, 6))
+    steps = len(difference) // len(gates)
+    if steps * len(gates) != len(difference) or steps < 3:
+        raise ModelError("A2's transfer table is not a full grid")
+    grid = current.reshape(len(gates), steps)
+    return difference[:steps], gates, grid
 
 
 def a2_small_signal(corner):

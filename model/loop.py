@@ -148,7 +148,8 @@ def loop_at(load, pass_figures, a1, a2, filter_figures, v_out=1.2):
     alpha /= 100
     stage1 = 10 ** (stage1_db / 20)
     stage2 = 10 ** ((gain_db - stage1_db) / 20)
-    cc = gm1 / (2 * math.pi * ugf * 1e3)
+    # the Miller capacitor itself where the bench probed it, else from the unity-gain frequency
+    cc = a1["cc_pf"] * 1e-12 if "cc_pf" in a1 else gm1 / (2 * math.pi * ugf * 1e3)
 
     i6 = i6_floor * 1e-6 + alpha * load
     i6_track = i6_floor * 1e-6 + 32e-6

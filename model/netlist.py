@@ -96,3 +96,18 @@ def resistor_expression(path, device):
     if device.model != "sky130_fd_pr__res_high_po":
         inner += ".x0"
     return f"(@r.{inner}.rhead[resistance] + @r.{inner}.rbody[resistance])"
+
+
+def capacitors(text, cell, first, second):
+    """Kit MIM capacitors between two nets, either plate first."""
+    pair = {first.lower(), second.lower()}
+    chosen = [device for device in devices(text, cell)
+              if device.model.startswith("sky130_fd_pr__cap_mim") and set(device.nets[:2]) == pair]
+    if not chosen:
+        raise ModelError(f"{cell}: no capacitor between {first} and {second}")
+    return chosen
+
+
+def capacitor_sum(path, chosen, share=1.0):
+    terms = [f"@c.{path}.{device.name}.c1[capacitance]" for device in chosen]
+    return f"({' + '.join(terms)})*{share:g}"

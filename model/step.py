@@ -2,17 +2,18 @@
 
 States and their equations (currents in A, into the node named):
 
-    Co dVout/dt = Ipass(Vg) - (Vout - Vout0) gout - Iload(t)
-    Cg dVg/dt   = Irep(Vg) + I6 - I6 (Vi) - g2 (Vg - Vg0) + Ia2 - Imiller
+    Co dVout/dt = Ipass(Vg) - (Vout - Vout0) (gds(Ipass) + gload) - Iload(t)
+    Cg dVg/dt   = Irep(Vg) + Ia1(Vi0 + Vi, Ipass) + Ia2(0, Vg0) - g2 (Vg - Vg0) + Ia2 - Imiller
     C1 dVi/dt   = -It tanh(gm1 beta (Vout - Vout0) / It) - g1 Vi + Imiller
     dQ/dt       = Imiller / Cc,      Imiller = (Vg - Q - Vi) / Rz       (Q across Cc)
     dVf/dt      = (Vout - Vf) / tau
-    dIa2/dt     = 2 pi fa2 (Ia2(Vout - Vf) - Ia2)
+    dIa2/dt     = 2 pi fa2 (Ia2(Vout - Vf, Vg) - Ia2(0, Vg0) - Ia2)
 
 Ipass and Irep are the pass and replica currents against the gate from a DC sweep (so gm_p
-follows the current), Ia2(v) is A2's measured transfer, and M6 (I6 (Vi)) follows an EKV law fitted
-to its gm at two currents and is capped by the sink limiter, which tracks the pass current. Vi is
-ITP's swing from its operating point, so the first stage's offset drops out.
+follows the current), and gds follows the current too. Ia2(v, Vg) is A2's measured transfer at
+the gate voltage it drives, and Ia1 is I6 less M6 through the sink limiter, measured against
+ITP with the limiter at its no-load and 10 mA currents. Vi is ITP's swing from Vi0, where GATE is
+at rest, so the first stage's offset drops out.
 """
 
 import math
@@ -22,7 +23,7 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
-from model.loop import THERMAL_VOLTAGE, ModelError
+from model.loop import ModelError
 
 
 @dataclass(frozen=True)
@@ -37,55 +38,64 @@ class Table:
 
 
 @dataclass(frozen=True)
-class Sink:
-    """M6: an EKV transistor from ITP's swing, in series with the limiter's cap."""
+class Grid:
+    """z(x, y) on a grid, bilinear, held at its edges."""
 
-    slope: float           # n Ut, V
-    specific: float        # specific current Is, A
-    shift: float           # gate overdrive at the operating point, V
-    limit_floor: float     # limiter current with no load, A
-    limit_per_amp: float   # its growth with the pass current
+    x: np.ndarray          # input difference
+    y: np.ndarray          # gate voltage
+    z: np.ndarray          # z[j, i] at y[j], x[i]
 
-    def current(self, swing, pass_current):
-        x = (self.shift + swing) / (2 * self.slope)
-        free = self.specific * np.logaddexp(0, x) ** 2
-        limit = self.limit_floor + self.limit_per_amp * max(pass_current, 0.0)
-        return free * limit / (free ** 4 + limit ** 4) ** 0.25
-
-
-def ekv_gm(current, slope, specific):
-    """gm of the law I = Is ln^2(1 + exp(v / 2 n Ut)): I / (n Ut) (1 - exp(-L)) / L, L = sqrt(I / Is)."""
-    root = math.sqrt(current / specific)
-    return current / slope * -math.expm1(-root) / root
+    def __call__(self, x, y):
+        y = min(max(y, self.y[0]), self.y[-1])
+        j = min(int(np.searchsorted(self.y, y, side="right")) - 1, len(self.y) - 2)
+        weight = (y - self.y[j]) / (self.y[j + 1] - self.y[j])
+        return (1 - weight) * np.interp(x, self.x, self.z[j]) \
+            + weight * np.interp(x, self.x, self.z[j + 1])
 
 
-def fit_sink(current_low, gm_low, current_high, gm_high, operating_current, limit_floor,
-             limit_per_amp):
-    """n Ut and Is of M6 from its gm at two currents, placed at its operating current."""
-    def ratio_error(log_specific):
-        specific = math.exp(log_specific)
-        return ekv_gm(current_high, 1, specific) / ekv_gm(current_low, 1, specific) \
-            - gm_high / gm_low
+@dataclass(frozen=True)
+class Output:
+    """A1's second stage into GATE: I6 less M6 through its limiter, against ITP's voltage.
 
-    # the gm ratio alone fixes Is; n Ut then follows from either point
-    low, high = math.log(current_low * 1e-4), math.log(current_high * 1e4)
-    if ratio_error(low) * ratio_error(high) > 0:
-        raise ModelError("M6's two gm figures fit no EKV law")
-    specific = math.exp(brentq(ratio_error, low, high))
-    slope = ekv_gm(current_low, 1, specific) / gm_low
-    inversion = math.sqrt(operating_current / specific)
-    shift = 2 * slope * math.log(math.expm1(inversion))
-    return Sink(slope, specific, shift, limit_floor, limit_per_amp)
+    Measured at the limiter's no-load current and at its tracking current of 10 mA of pass
+    current; the limiter's current grows linearly with the pass current between them.
+    """
+
+    itp: np.ndarray
+    floor: np.ndarray
+    track: np.ndarray
+    track_load: float = 10e-3
+
+    def current(self, itp, pass_current):
+        share = max(pass_current, 0.0) / self.track_load
+        low = np.interp(itp, self.itp, self.floor)
+        return low + share * (np.interp(itp, self.itp, self.track) - low)
+
+    def rest(self, current, pass_current):
+        """ITP's voltage where the stage sources `current` into GATE."""
+        def error(itp):
+            return self.current(itp, pass_current) - current
+
+        if error(self.itp[0]) * error(self.itp[-1]) > 0:
+            raise ModelError(f"A1's output cannot carry {current * 1e6:.3g} uA")
+        return brentq(error, self.itp[0], self.itp[-1], xtol=1e-12)
+
+    def slope(self, current, pass_current, step=1e-3):
+        """Its transconductance (as a sink, positive) where it sources `current`."""
+        itp = self.rest(current, pass_current)
+        return (self.current(itp - step, pass_current) - self.current(itp + step, pass_current)) \
+            / (2 * step)
 
 
 @dataclass(frozen=True)
 class Stage:
     pass_current: Table    # Ipass(Vg) at VOUT = Vout0, after the divider
     replica: Table         # Irep(Vg)
-    gout: float            # pass output and load conductance, S
+    gds: Table             # pass output conductance against its current, S
+    gload: float           # load resistor and divider, S
     c_out: float
     c_gate: Table          # against the pass current
-    a2: Table              # Ia2(Vp - Vn), offset removed
+    a2: Grid               # Ia2(Vp - Vn, Vg)
     f_a2: float
     tau: float
     gm1: float
@@ -94,10 +104,9 @@ class Stage:
     c1: float
     cc: float
     rz: float
-    i6: float
     g2: float
     beta: float
-    sink: Sink
+    output: Output
 
 
 def gate_for(stage, current):
@@ -105,26 +114,27 @@ def gate_for(stage, current):
     x, y = stage.pass_current.x, stage.pass_current.y
     if not y[0] > current > y[-1]:
         raise ModelError(f"{current * 1e3:.3g} mA is outside the pass device's sweep")
-    return brentq(lambda gate: stage.pass_current(gate) - current, x[0], x[-1], xtol=1e-9)
+    return brentq(lambda gate: stage.pass_current(gate) - current, x[0], x[-1], xtol=1e-12)
 
 
 def derivative(stage, load, start):
-    vout0, gate0, sink0 = start
+    vout0, gate0, itp0 = start
+    a2_rest = stage.a2(0.0, gate0)
 
     def rates(time, state):
         vout, gate, itp, charge, vfilt, ia2 = state
         ipass = stage.pass_current(gate)
         miller = (gate - charge - itp) / stage.rz
         first = -stage.tail * math.tanh(stage.gm1 * stage.beta * (vout - vout0) / stage.tail)
-        sink = stage.sink.current(itp, ipass) - sink0
+        a1 = stage.output.current(itp0 + itp, ipass)
         return [
-            (ipass - (vout - vout0) * stage.gout - load(time)) / stage.c_out,
-            (stage.replica(gate) - stage.replica(gate0) - sink - stage.g2 * (gate - gate0)
-             + ia2 - miller) / stage.c_gate(ipass),
+            (ipass - (vout - vout0) * (stage.gds(ipass) + stage.gload) - load(time)) / stage.c_out,
+            (stage.replica(gate) + a1 + a2_rest - stage.g2 * (gate - gate0) + ia2 - miller)
+            / stage.c_gate(ipass),
             (first - stage.g1 * itp + miller) / stage.c1,
             miller / stage.cc,
             (vout - vfilt) / stage.tau,
-            2 * math.pi * stage.f_a2 * (stage.a2(vout - vfilt) - ia2),
+            2 * math.pi * stage.f_a2 * (stage.a2(vout - vfilt, gate) - a2_rest - ia2),
         ]
 
     return rates
@@ -136,10 +146,12 @@ def load_step(stage, low, high, edge, vout0=1.2, settle=2e-6, after=15e-6):
         return low + (high - low) * min(max((time - settle) / edge, 0.0), 1.0)
 
     gate0 = gate_for(stage, low)
-    sink0 = stage.sink.current(0.0, low)
-    rates = derivative(stage, load, (vout0, gate0, sink0))
+    itp0 = stage.output.rest(-stage.replica(gate0) - stage.a2(0.0, gate0), low)
+    rates = derivative(stage, load, (vout0, gate0, itp0))
     start = [vout0, gate0, 0.0, gate0, vout0, 0.0]
-    if max(abs(value) for value in rates(0.0, start)) > 1e-3:
+    # at rest, no voltage moves by 1 uV in a microsecond
+    drift = rates(0.0, start)
+    if max(abs(value) for value in drift[:5]) > 1.0:
         raise ModelError("the model's operating point is not at rest")
     result = solve_ivp(rates, (0.0, settle + after), start, method="Radau", rtol=1e-7,
                        atol=[1e-9, 1e-9, 1e-9, 1e-9, 1e-9, 1e-12],
@@ -150,8 +162,3 @@ def load_step(stage, low, high, edge, vout0=1.2, settle=2e-6, after=15e-6):
     if abs(vout[-1] - vout0) > 0.2:
         raise ModelError(f"VOUT ends at {vout[-1]:.3f} V: the loop does not regulate")
     return result.t, vout, result.y[1], vout0 - float(vout.min())
-
-
-def tail_current(gm1, slope=1.3):
-    """Tail current of a weakly inverted pair from one side's gm: It = 2 n Ut gm1 (estimate)."""
-    return 2 * slope * THERMAL_VOLTAGE * gm1

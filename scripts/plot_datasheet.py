@@ -1,4 +1,4 @@
-"""Generates the datasheet figures from the load step, loop and start benches at tt_27C_1v80."""
+"""Generates the datasheet figures from the load step, loop, start and model benches at tt_27C_1v80."""
 
 import argparse
 import concurrent.futures
@@ -60,7 +60,11 @@ RUNS = (
     [Run("loadstep")]
     + [Run("loop", iload=load) for load in LOOP_LOADS]
     + [Run("start", iload=load) for load in START_LOADS]
+    + [Run("model")]
 )
+
+# The model starts its load ramp 2 us into its run, the bench at 20 us
+MODEL_STEP_DELAY_US = 18.0
 
 
 # signoff sim output
@@ -140,6 +144,19 @@ def load_loadstep(runs):
     }
 
 
+def load_model(runs):
+    folder = os.path.join(Run("model").folder(runs), "model")
+    try:
+        accuracy = np.loadtxt(os.path.join(folder, "accuracy.txt"), ndmin=1)
+        step = np.loadtxt(os.path.join(folder, "model_step.txt"), ndmin=2)
+    except (OSError, ValueError) as error:
+        raise PlotError(f"model run: {error}") from error
+    if step.shape[1] != 3 or accuracy.size == 0:
+        raise PlotError(f"model run in {folder} wrote incomplete tables")
+    return {"accuracy": accuracy, "time_us": step[:, 0] * 1e6 + MODEL_STEP_DELAY_US,
+            "vout": step[:, 1], "gate": step[:, 2]}
+
+
 def load_loop(runs):
     curves = []
     for load in LOOP_LOADS:
@@ -200,12 +217,15 @@ def save(figure, path):
     Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
 
 
-def draw_loadstep(data, path):
+def draw_loadstep(data, model, path):
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN, dpi=DPI)
     shown = data["time_us"] >= 10
     time = data["time_us"][shown]
 
-    upper.plot(time, data["vout"][shown], color="C0")
+    upper.plot(time, data["vout"][shown], color="C0", label="transistors")
+    upper.plot(model["time_us"], model["vout"], color="C2", linestyle="--", linewidth=1,
+               label="model, rising edge")
+    upper.legend(fontsize=8, loc="lower right")
     upper.set_ylabel("VOUT (V)")
     supply = upper.twinx()
     supply.plot(time, data["supply_ma"][shown], color="0.6", linewidth=0.8)
@@ -218,6 +238,7 @@ def draw_loadstep(data, path):
                transform=upper.transAxes, fontsize=9)
 
     lower.plot(time, data["gate"][shown], color="C1")
+    lower.plot(model["time_us"], model["gate"], color="C2", linestyle="--", linewidth=1)
     lower.set_ylabel("Pass gate (V)")
     lower.set_xlabel("Time (us)")
     upper.set_title(f"{title('loadstep')}: 0.5 to 10 to 0.5 mA, 1 us edges", fontsize=10)
@@ -297,8 +318,8 @@ def accuracy_histogram(values_pct, path):
     axis.set_xlim(-span, span)
     axis.set_xlabel("Output error after trim (%)")
     axis.set_ylabel("Starts")
-    axis.set_title(f"Post-trim accuracy, {values.size} starts, {outside} outside "
-                   f"±{ACCURACY_LIMIT_PCT:g} %", fontsize=10)
+    axis.set_title(f"Post-trim accuracy from the model at {CORNER}, {values.size} starts, "
+                   f"{outside} outside ±{ACCURACY_LIMIT_PCT:g} %", fontsize=10)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     save(figure, path)
@@ -337,15 +358,18 @@ def main():
         loadstep = load_loadstep(runs)
         loop = load_loop(runs)
         start = load_start(runs)
-    except (PlotError, rawfile.RawError) as error:
+        model = load_model(runs)
+        count_outside(model["accuracy"])
+    except (PlotError, rawfile.RawError, ValueError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
 
     os.makedirs(doc, exist_ok=True)
-    draw_loadstep(loadstep, os.path.join(doc, "fig_loadstep.png"))
+    draw_loadstep(loadstep, model, os.path.join(doc, "fig_loadstep.png"))
     draw_loop(loop, os.path.join(doc, "fig_loop.png"))
     draw_start(start, os.path.join(doc, "fig_start.png"))
-    for name in ("fig_loadstep.png", "fig_loop.png", "fig_start.png"):
+    accuracy_histogram(model["accuracy"], os.path.join(doc, "fig_accuracy.png"))
+    for name in ("fig_loadstep.png", "fig_loop.png", "fig_start.png", "fig_accuracy.png"):
         print(f"wrote {os.path.join(options.doc, name)}")
     return 0
 

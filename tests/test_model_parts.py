@@ -14,12 +14,17 @@ def first_order_stage(k=100e-6, g2=100e-6, gm_p=10e-3, gout=1e-3, c_out=100e-12)
     return step.Stage(
         pass_current=step.Table(gate, 20e-3 - gm_p * gate),
         replica=step.Table(gate, np.zeros_like(gate)),
-        gout=gout, c_out=c_out,
+        gds=step.Table(np.array([0.0, 1.0]), np.array([gout, gout])), gload=0.0, c_out=c_out,
         c_gate=step.Table(np.array([0.0, 1.0]), np.array([1e-15, 1e-15])),
-        a2=step.Table(np.array([-1.0, 1.0]), np.array([-k, k])),
+        a2=step.Grid(np.array([-1.0, 1.0]), np.array([0.0, 1.8]), np.array([[-k, k], [-k, k]])),
         f_a2=1e12, tau=1.0, gm1=1e-15, tail=1e-6, g1=1e-6, c1=1e-15, cc=1e-15, rz=1e9,
-        i6=0.0, g2=g2, beta=0.5,
-        sink=step.Sink(slope=0.035, specific=1e-6, shift=0.0, limit_floor=1.0, limit_per_amp=0.0))
+        g2=g2, beta=0.5, output=linear_output(track=1e-4))
+
+
+def linear_output(floor=1e-4, track=3e-4):
+    """I6 of 8 uA less a sink of `floor` (or `track` at 10 mA) siemens above 0.5 V."""
+    itp = np.linspace(0.0, 1.0, 101)
+    return step.Output(itp, 8e-6 - floor * itp, 8e-6 - track * itp)
 
 
 def test_first_order_step_settles_at_current_over_conductance():
@@ -53,26 +58,17 @@ def test_gate_outside_the_sweep_fails():
         step.gate_for(first_order_stage(), 30e-3)
 
 
-def test_sink_fit_recovers_its_law():
-    slope, specific = 1.3 * 0.02585, 2e-6
-
-    def gm(current):
-        root = math.sqrt(current / specific)
-        return current / slope * (1 - math.exp(-root)) / root
-
-    sink = step.fit_sink(8e-6, gm(8e-6), 40e-6, gm(40e-6), 10e-6, 1.0, 0.0)
-    assert sink.slope == pytest.approx(slope, rel=1e-6)
-    assert sink.specific == pytest.approx(specific, rel=1e-6)
-    assert sink.current(0.0, 0.0) == pytest.approx(10e-6, rel=1e-6)
-    # its slope at the operating point is gm
-    dv = 1e-6
-    slope_there = (sink.current(dv, 0.0) - sink.current(-dv, 0.0)) / (2 * dv)
-    assert slope_there == pytest.approx(gm(10e-6), rel=1e-4)
+def test_output_moves_its_limit_with_the_pass_current():
+    output = linear_output()
+    assert output.current(0.5, 0.0) == pytest.approx(8e-6 - 0.5e-4)
+    assert output.current(0.5, 5e-3) == pytest.approx(8e-6 - 1e-4)
+    assert output.rest(0.0, 0.0) == pytest.approx(0.08, rel=1e-6)
+    assert output.slope(0.0, 10e-3) == pytest.approx(3e-4, rel=1e-6)
 
 
-def test_sink_is_capped_by_the_limiter():
-    sink = step.Sink(slope=0.035, specific=1e-6, shift=0.3, limit_floor=30e-6, limit_per_amp=0.0)
-    assert sink.current(2.0, 0.0) == pytest.approx(30e-6, rel=1e-3)
+def test_output_beyond_its_range_fails():
+    with pytest.raises(ModelError):
+        linear_output().rest(1e-3, 0.0)
 
 
 # Noise
@@ -125,6 +121,7 @@ X1 CMP ITP s6 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 X2 s6 ITP CMP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 X3 CMP ITP s6 VSS sky130_fd_pr__nfet_01v8 w=4 l=1
 X4 mc mz VSS sky130_fd_pr__res_high_po_0p35 l=3
+X5 mc CMP sky130_fd_pr__cap_mim_m3_1 l=35.4 w=35.4
 .ends
 """
 
@@ -141,6 +138,11 @@ def test_extracted_resistor_is_reached_inside_its_wrapper():
     resistor = netlist.resistors(NETLIST, "ldo_a1", "mz", "mc")
     assert netlist.resistor_expression("xdut", resistor[0]) == \
         "(@r.xdut.x4.x0.rhead[resistance] + @r.xdut.x4.x0.rbody[resistance])"
+
+
+def test_miller_capacitor_found_by_its_plates():
+    found = netlist.capacitors(NETLIST, "ldo_a1", "cmp", "mc")
+    assert netlist.capacitor_sum("xdut", found, 1e12) == "(@c.xdut.x5.c1[capacitance])*1e+12"
 
 
 def test_missing_device_or_cell_fails():
