@@ -747,3 +747,57 @@ the 4 pF plate and no resistor, ``signoff sim`` simulated Magic's netlist with M
 names and no LVS match. ``a1_tail`` and ``a1_headroom`` then failed on ``v(xdut.tail)`` with
 "no assignment found", and ``a1_cmp`` would have run on the old circuit. Those runs were discarded
 and repeated once the GDS was redrawn.
+
+The model and the trim search
+-----------------------------
+
+Load step in the model
+~~~~~~~~~~~~~~~~~~~~~~
+
+The model's load step (``model/step.py``) integrates VOUT, the gate, ITP, the Miller capacitor's
+charge, VFILT and A2's output current, with every parameter taken by the ``model`` command bench
+from block runs at the same corner. The first cut read A2's transfer with the gate held at 0.8 V,
+used one output conductance and took A1's Miller capacitor as gm1 / (2 pi f_ugf). Against the
+transistor load step of the same run it gave 5.7 % at tt_27C_1v80, 11.1 % at ss_n40C_1v62 and
+41.2 % at ff_105C_1v98 (model 44.4 mV against 31.5 mV).
+
+The waveforms at ff_105C_1v98 showed the model's gate within 2 to 5 mV of the transistors' all
+through the edge, so the error sat in the output node and in the gate's drive. Two things were
+wrong there. At 105 C the pass device's output resistance falls from 22 kOhm at 0.5 mA to 92 Ohm
+at 10 mA, and the gate sits at 1.6 V, where A2's transfer differs from the one at 0.8 V. The model
+now reads gds against the pass current from ``pass_dc`` at eight loads and A2's transfer on a grid
+of gate voltages from 0.3 V to VIN - 0.2 V, and it probes the Miller capacitor itself (2.24 pF at
+ff_105C_1v98, where the unity-gain figure had implied 2.77 pF). That gave 7.2, 21.7 and 20.0 %.
+
+The third attempt replaced the EKV fit of M6 with A1's measured output stage: ITP and the gate are
+forced, and the net current into the gate is swept with the sink limiter at its no-load and 10 mA
+currents. This shows M6's degeneration by the limiter (about 100 uS where M6 alone has 155 uS at
+tt_27C_1v80). The result is 8.2 % (model 42.3 against 46.0 mV), 23.0 % (43.7 against 56.7 mV) and
+19.7 % (37.7 against 31.5 mV). The transistors' undershoot follows 1 / gm_A2 over the corners
+(gm_A2 = 182, 232 and 302 uS), while the model's moves less, so the model still gives A1's
+integrator more weight at the cold corner than the transistors do. ITP in the transistor run at
+ss_n40C_1v62 dips 15 mV in the first 0.1 us of the edge and rises half as fast as the model's. A
+delay at A1's input (the divider's 15 kOhm against the input pair's gates) is the next suspect;
+it is not in the model. The row stays pending with 23.0 %.
+
+The noise estimate of the model is 28.6 uV at tt_27C_1v80 against 28.5 uV from the noise bench.
+
+HALF on the wrong side of the trim DAC (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Writing the search into the model showed why the search settles low. During calibration HALF
+adds one Iu on ITP, so the trial of code c compares the offset with (2c - 30) Iu, and the search
+keeps a bit while Q reads 1. It therefore ends on the largest code whose trial is still below the
+offset, and in normal operation (HALF off, (2c - 31) Iu) the residual lies between +0.5 and
++1.5 LSB. At zero offset the search ends on code 14, as the whole-IP runs show. The unit belongs on
+ITN, where the trial is (2c - 32) Iu and the residual is centred within half an LSB.
+
+With the unit moved to ITN (schematic, layout and the benches that take code 15 with HALF as the
+DAC's zero), the function bench on the extracted core reads 0.330 % at ff_105C_1v98 (was 0.555 %)
+with code 14. At tt_27C_1v80, however, the 0.1 mA figure becomes +2.08 %: PRESET falls with VOUT
+23 mV higher, and the overshoot of the light-load soft enable is still decaying at about 2 mV/us
+in the bench's window at 22 to 24 us. A run of the same circuit with the window at 72 to 74 us
+reads -0.22 % (tt_27C_1v80) and -0.12 % (ff_105C_1v98) at 0.1 mA. The move waits for the
+light-load soft enable, since it would make the typical function row fail. The model follows the
+DAC as drawn (``half_side = 1`` in ``model/trim.py``), and the test that expects the residual
+within half an LSB stays as an expected failure.

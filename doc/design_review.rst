@@ -112,7 +112,11 @@ First reading
      - medium
      - HALF adds half an LSB during the search, EQ equalises A1's first stage for half of each
        settling cycle, and the Miller capacitor is shorted during calibration.
-     - ``a1_cmp``, tt_27C_1v80: after a -8 LSB trial, +0.05 LSB is read wrong at 0.5 and 1 us, +0.1 LSB wrong at 0.5 us and right at 1 us, +0.25 LSB right at both. After a +8 LSB trial, -0.05 LSB is wrong at both, -0.1 and -0.25 LSB right. cmp_ok = 0
+     - ``a1_cmp``, tt_27C_1v80: after a -8 LSB trial, +0.05 LSB is read wrong at 0.5 and 1 us, +0.1 LSB wrong at 0.5 us and right at 1 us, +0.25 LSB right at both. After a +8 LSB trial, -0.05 LSB is wrong at both, -0.1 and -0.25 LSB right. cmp_ok = 0.
+       The trim model (``tests/test_model_trim.py``) shows that HALF on ITP, as drawn, ends the
+       search one LSB low on average (residual +0.5 to +1.5 LSB). With the unit on ITN,
+       ``function`` (extracted) reads 0.330 % at ff_105C_1v98 but +2.08 % at tt_27C_1v80 and
+       0.1 mA, where the light-load soft enable's overshoot is still decaying, so the move waits
      - open, listed
    * - F11
      - The pass device sized at its dropout edge falls into triode at ss, -40 C, 1.62 V.

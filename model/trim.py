@@ -22,7 +22,7 @@ class Trim:
     lsb_mv: float = 0.6        # A1 input step of one code
     bits: int = 5
     memory_lsb: float = 0.0    # a residual in (0, memory_lsb] reads as Q = 0
-    half_side: int = -1        # HALF's unit on ITN (-1, as drawn) or ITP (+1)
+    half_side: int = 1         # HALF's unit on ITP (+1, as drawn) or ITN (-1)
 
     @property
     def top(self):
@@ -30,7 +30,7 @@ class Trim:
 
 
 def dac_units(code, half, trim):
-    """ITP - ITN in units of Iu: bit k steers 2^k Iu, and HALF adds one Iu."""
+    """ITP - ITN in units of Iu: bit k steers 2^k Iu, and HALF adds one Iu on its side."""
     return 2 * np.asarray(code) - trim.top + trim.half_side * np.asarray(half)
 
 

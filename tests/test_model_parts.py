@@ -104,10 +104,17 @@ def test_divider_alone_sets_the_yield():
 
 
 def test_offset_alone_is_trimmed_to_half_an_lsb():
-    errors = accuracy.starts(1000, 2, 0.4, 1.5, 0.0, trim.Trim(lsb_mv=0.5, memory_lsb=0.0))
-    worst = 0.5 / 2 * 1.5 / 600 * 100
-    assert np.max(np.abs(errors)) <= worst
+    # 0.5 mV LSB: half an LSB is 0.25 mV at A1's input, 0.042 % of VOUT
+    centred = trim.Trim(lsb_mv=0.5, half_side=-1)
+    errors = accuracy.starts(1000, 2, 0.4, 1.5, 0.0, centred)
+    assert np.max(np.abs(errors)) <= 0.25 / 600 * 100 + 1e-9
     assert accuracy.yield_pct(errors) == 100.0
+
+
+def test_drawn_half_side_leaves_up_to_one_and_a_half_lsb():
+    errors = accuracy.starts(1000, 2, 0.4, 1.5, 0.0, trim.Trim(lsb_mv=0.5, half_side=1))
+    assert np.max(np.abs(errors)) <= 0.75 / 600 * 100 + 1e-9
+    assert np.max(np.abs(errors)) > 0.25 / 600 * 100
 
 
 def test_yield_counts_both_signs():

@@ -22,12 +22,12 @@ LSB = 0.6
     (20.0, 31),
 ])
 def test_search_known_codes(offset_mv, code):
-    assert trim.search(offset_mv, Trim(lsb_mv=LSB)) == code
+    assert trim.search(offset_mv, Trim(lsb_mv=LSB, half_side=-1)) == code
 
 
 def test_search_on_either_side_of_every_decision():
-    # with HALF on, code c is kept once the offset exceeds (c - 16) LSB
-    model = Trim(lsb_mv=LSB)
+    # with HALF's unit on ITN, code c is kept once the offset exceeds (c - 16) LSB
+    model = Trim(lsb_mv=LSB, half_side=-1)
     for code in range(1, 32):
         boundary = (code - 16) * LSB
         assert trim.search(boundary + 0.001, model) == code
@@ -59,6 +59,8 @@ def test_half_on_itp_leaves_the_residual_one_lsb_low():
     assert residual.max() <= 1.5 + 1e-9
 
 
+@pytest.mark.xfail(strict=True, reason="HALF's unit is drawn on ITP, so the residual is +0.5 to "
+                   "+1.5 LSB (trim_half_side in the pending list)")
 def test_search_residual_within_half_lsb():
     model = Trim(lsb_mv=LSB)
     offsets = np.linspace(-9.0, 9.0, 2001)
@@ -75,8 +77,8 @@ def test_half_on_itn_centres_the_residual():
 
 # Comparator memory
 def test_memory_flips_its_band_only():
-    ideal = Trim(lsb_mv=LSB)
-    slow = Trim(lsb_mv=LSB, memory_lsb=0.25)
+    ideal = Trim(lsb_mv=LSB, half_side=-1)
+    slow = Trim(lsb_mv=LSB, memory_lsb=0.25, half_side=-1)
     boundary = (16 - 16) * LSB
     assert trim.search(boundary + 0.10 * LSB, ideal) == 16
     assert trim.search(boundary + 0.10 * LSB, slow) == 15
@@ -119,14 +121,14 @@ def test_case_list(tmp_path):
     assert trim.main(["cases", str(path)]) == 0
     lines = path.read_text().splitlines()
     assert lines[0].startswith("#")
-    assert lines[1] == "half_side -1"
+    assert lines[1] == "half_side 1"
     body = [line.split() for line in lines[2:-1]]
     assert lines[-1] == f"end {len(body)}"
     assert len(body) >= 32
     assert all(len(fields) == 17 for fields in body)
     assert {int(fields[4]) for fields in body} == set(range(32))
     # 1/16 LSB above code 16's decision, read low by a 1/16 LSB memory
-    assert "249 1 0 0 15 0 1 7 9 11 13 15 16 25 26 10 11" in lines
+    assert "265 1 0 0 15 0 1 7 9 11 13 15 16 25 26 10 11" in lines
 
 
 def test_case_list_needs_a_file():
