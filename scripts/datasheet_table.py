@@ -78,9 +78,9 @@ def number(value):
 def limit_text(row):
     parts = []
     if "min" in row:
-        parts.append(f"≥ {number(row['min'])}")
+        parts.append(f"≥ {row['min']:g}")
     if "max" in row:
-        parts.append(f"≤ {number(row['max'])}")
+        parts.append(f"≤ {row['max']:g}")
     text = ", ".join(parts) or "none"
     return text + (" (stretch)" if row.get("stretch") else "")
 
@@ -107,7 +107,8 @@ def table(rows, values):
              "     - Unit", "     - Source"]
     for row in rows:
         least, typical, greatest = summary(row, values.get(row["name"], []))
-        about = row.get("about", row["name"])
+        # a bar opens a substitution in reStructuredText
+        about = row.get("about", row["name"]).replace("|", "\\|")
         if row["name"] == "noise" or "noise" in row["figure"]:
             about += " (estimate)"
         cells = [about, least, typical, greatest, limit_text(row), row.get("unit", ""),

@@ -27,7 +27,53 @@ source, with the main curves.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole `signoff run signoff/birate-ldo.toml` of `.ci/run` in a
+fresh clone with an empty HOME (2026-12-24), which ended SIGNOFF OPEN. ldo_a1, ldo_a2, ldo_filter
+and ldo_trimdac are drawn, so every bench simulates their extracted netlists; the pass device, the
+output capacitor and the other blocks are simulated from their schematics (signoff labels such a
+mixed run "schematic" in its values). Model figures come from the `model` command bench of the
+same run. Limits are those of the birate-ldo specification, and `signoff/pending` gives the
+reason for every row not met.
+
+| Row (limit) | Figure at tt_27C_1v80 | Worst over the three corners | Bench | Status |
+|---|---|---|---|---|
+| Output error after calibration, typical (0.5 %) | 0.483 % | | function | met |
+| Output error after calibration, every corner (0.5 %) | 0.483 % | 0.555 % at ff_105C_1v98, 10 mA | function | pending |
+| Output error, every corner and 8 mismatch samples (0.5 %) | 0.415 to 4.85 % | 14.9 % at ss_n40C_1v62 | function | pending |
+| Undershoot, 0.5 to 10 mA in 1 us (80 mV) | 46.1 mV | 56.7 mV at ss_n40C_1v62 | loadstep | met |
+| Overshoot, 10 to 0.5 mA in 1 us (80 mV) | 57.4 mV | 63.5 mV at ss_n40C_1v62 | loadstep | met |
+| Phase margin at 0.1, 1, 10 mA (45 deg) | 57.8, 65.0, 96.2 deg | 49.3 deg at ff_105C_1v98, 1 mA | loop | met |
+| Cold start to 1 % at 0.1 and 10 mA (20 us) | 12.9, 10.7 us | 13.7 us at ss_n40C_1v62, 0.1 mA | start | met |
+| Warm wake to 1 % at 0.1 and 10 mA (2 us) | 8.67, 1.90 us | 9.35 us at ff_105C_1v98, 0.1 mA | start | pending |
+| Warm wake with VFILT leaked to 0.25 V (2 us) | 8.67, 1.90 us | 9.35 us at ff_105C_1v98, 0.1 mA | start, leak=1 | pending |
+| Step straight after a wake's READY, clock stopped (80 mV) | 48.7 mV | 55.9 mV at ss_n40C_1v62 | wake_step | met |
+| Quiescent current, no load (80 uA) | 74.1 uA | | iq | met |
+| A1 tail margin at 0.6 V common mode (0 mV) | 596 mV | 222 mV at ss_n40C_1v62 | a1_headroom | met |
+| Bias start, EN to 90 % (1 us) | 0.040 us | 0.113 us at ss_n40C_1v62 | bias | met |
+| Model undershoot against the transistors (20 %) | 8.2 % (42.3 against 46.1 mV) | 23.0 % at ss_n40C_1v62 (43.7 against 56.7 mV) | model | pending |
+| Logic against the model: failures (0), cases (32) | 0, 91 | | logic | met |
+| Outputs unknown after reset (0) | 0 | | logic_reset | met |
+| Routed logic: violations (0), slack at slow and fast corners, 5 % derate (0 ns) | 0, 0.591 ns, 0.113 ns | | flow | met |
+| Phase margin with no external load (own row, 30 deg) | 33.3 deg | 32.4 deg at ss_n40C_1v62 | loop | met |
+| Gain margin, no load to 10 mA (own row, 10 dB) | 12.6 dB | 10.7 dB at ff_105C_1v98, 6 mA | loop | met |
+| Supply rejection at 100 kHz, 10 mA (stretch, 25 dB) | 26.0 dB | 16.9 dB at ss_n40C_1v62 | psrr | missed, stretch |
+| Power-down current at 27 C (stretch, 1 uA) | 0.010 uA | | pd | met, stretch |
+| Model: share of 1000 starts within 0.5 % after trim (information) | 100 % | 100 % | model | information |
+| A1 offset before trim, sigma of 30 samples (information) | 1.43 mV | | a1_offset | information |
+| Trim half range at A1's input (information, goal 4 sigma) | 8.10 mV | 6.80 mV at ss_n40C_1v62 (4.77 sigma) | a1_trim | information |
+| Output noise 10 Hz to 100 kHz at 10 mA, an estimate from .noise | 28.5 uV | 44.8 uV at ss_n40C_1v62 | noise | information |
+
+Each drawn cell also has a configuration of kind analog of its own, which passes DRC, LVS and one
+row: `signoff/ldo_a1.toml` (tail margin 222 mV at worst), `signoff/ldo_a2.toml` (gm at least
+150 uS on a stand-in bias), `signoff/ldo_filter.toml` (tau at least 10 us) and
+`signoff/ldo_trimdac.toml` (every code step 0.997 to 1.0004 LSB). The planted faults are caught:
+A2's swapped inputs by the undershoot row, A2's bias sink drawn as two units (which moves the
+model's undershoot from 42.3 to 36.4 mV at tt_27C_1v80) by the quiescent row, the trim code
+without its reset by the reset test, and the DAC's bit-3 track drawn on bit 1's by the DAC's LVS.
+
+![Load step](doc/fig_loadstep.png)
+
+![Drawn core](doc/layout_core.png)
 
 ## Running it
 
@@ -51,7 +97,7 @@ The figures table of the datasheet is written from a whole run by
 `python3 scripts/datasheet_table.py build/signoff/birate-ldo/spec/values.csv doc/datasheet.rst`.
 
 `make sim` builds the Verilated logic and runs the function bench at tt_27C_1v80. `make test` is
-what CI runs (`.ci/run`, which also installs the Python packages). The whole of `.ci/run` took 666 s
+what CI runs (`.ci/run`, which also installs the Python packages). The whole of `.ci/run` took 1109 s
 on 8 cores in a fresh clone with an empty HOME (2026-12-24), against an aim of 30 minutes.
 
 ## Layout of the tree
