@@ -107,6 +107,10 @@ def main():
         print(f"pm_{tag}ma_deg = {pm:.2f}")
         print(f"ugf_{tag}ma_mhz = {crossover / 1e6:.4g}")
 
+    # the loop conditions of the architecture, at 0.1, 2 and 10 mA
+    for name, value in loop.conditions(loops).items():
+        print(f"{name} = {value:.4g}")
+
     # load step against the transistors
     stage = step_stage(results, loops)
     time, vout, gate, undershoot = step.load_step(stage, STEP_LOW, STEP_HIGH, STEP_EDGE)

@@ -13,11 +13,9 @@ with alpha the replica's share of the pass current that I6 tracks (its conductan
 """
 
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
-
-THERMAL_VOLTAGE = 0.02585
 
 
 class ModelError(Exception):
@@ -96,30 +94,6 @@ def margins(frequency, gain):
     return pm, 10 ** unity, gm
 
 
-def gm_ekv(current, slope, specific_current):
-    """gm of a MOSFET from weak to strong inversion (EKV interpolation)."""
-    inversion = current / specific_current
-    return current / (slope * THERMAL_VOLTAGE) * 2 / (1 + math.sqrt(1 + 4 * inversion))
-
-
-def read_figures(log_path):
-    """The `name = number` lines that a bench's ngspice run printed."""
-    figures = {}
-    try:
-        lines = open(log_path).read().splitlines()
-    except OSError as error:
-        raise ModelError(f"no bench output: {error}") from error
-    for line in lines:
-        name, equals, value = line.partition("=")
-        name, value = name.strip(), value.strip()
-        if equals and name.isidentifier():
-            try:
-                figures[name] = float(value)
-            except ValueError as error:
-                raise ModelError(f"{log_path}: unreadable figure {line!r}") from error
-    return figures
-
-
 def need(figures, *names):
     missing = [name for name in names if name not in figures]
     if missing:
@@ -163,10 +137,6 @@ def loop_at(load, pass_figures, a1, a2, filter_figures, v_out=1.2):
                 tau=tau * 1e-6, co=c_out * 1e-12, beta=beta, alpha=alpha, stage=stage)
 
 
-LOADS = (0.0, 1e-4, 1e-3, 2e-3, 4e-3, 6e-3, 1e-2)
-BLOCK_BENCHES = ("a1_offset", "a1_track", "a2_ac", "filter_tau")
-
-
 def conditions(loops, slew=9.5e-3 / 1e-6):
     """The four loop conditions as numbers, from the loops at 0.1 mA, 2 mA and 10 mA."""
     light, ramp, heavy = loops[1e-4], loops[2e-3], loops[1e-2]
@@ -188,50 +158,3 @@ def conditions(loops, slew=9.5e-3 / 1e-6):
         "k_heavy": k_heavy,
         "heavy_pole_ratio": min(2 * math.pi * heavy.f_a2, gate_pole) / heavy_crossover,
     }
-
-
-def run_bench(corner, bench, folder, at=None):
-    """One block bench through the sign-off command, and the figures its run printed."""
-    import glob
-    import subprocess
-
-    # The schematic, since the device probes of a1_track and pass_dc name devices that an
-    # extracted netlist renumbers
-    command = ["signoff", "sim", "signoff/birate-ldo.toml", bench, "--corner", corner,
-               "--samples", "0", "--schematic", "--out", folder]
-    if at:
-        command += ["--at", at]
-    result = subprocess.run(command, capture_output=True, text=True)
-    logs = glob.glob(f"{folder}/spec/{bench}/{corner}*/run.log")
-    if result.returncode != 0 or len(logs) != 1:
-        raise ModelError(f"{bench} at {corner} did not run: {result.stdout[-400:]}")
-    return read_figures(logs[0])
-
-
-def main(argv):
-    corner = argv[1] if len(argv) > 1 else "tt_27C_1v80"
-    root = f"build/model/{corner}"
-    blocks = {bench: run_bench(corner, bench, f"{root}/{bench}") for bench in BLOCK_BENCHES}
-    loops = {}
-    for load in LOADS:
-        # pass_dc's load is what leaves VOUT besides the divider, so no load is 1 nA there
-        pass_load = max(load, 1e-9)
-        stage = run_bench(corner, "pass_dc", f"{root}/pass_dc_{load:g}", f"iload={pass_load:g}")
-        a1 = {**blocks["a1_offset"], **blocks["a1_track"]}
-        loops[load] = loop_at(load, stage, a1, blocks["a2_ac"], blocks["filter_tau"])
-    frequency = np.logspace(1, 9, 4001)
-    for load, loop in loops.items():
-        try:
-            pm, fc, gm = margins(frequency, loop.gain(frequency))
-            print(f"load_{load * 1e3:g}ma: pm_deg = {pm:.1f}, ugf_mhz = {fc / 1e6:.3f}, "
-                  f"gm_db = {gm:.1f}")
-        except ModelError as error:
-            print(f"load_{load * 1e3:g}ma: {error}")
-    for name, value in conditions(loops).items():
-        print(f"{name} = {value:.4g}")
-
-
-if __name__ == "__main__":
-    import sys
-
-    main(sys.argv)

@@ -79,14 +79,18 @@ def mosfet_sum(path, chosen, parameter, share=1.0):
     return f"({' + '.join(terms)})*{share:g}"
 
 
-def resistors(text, cell, first, second):
-    """Kit poly resistors between two nets."""
+def between(text, cell, prefix, first, second):
+    """Two-terminal kit devices whose model starts with prefix, between two nets either way."""
     pair = {first.lower(), second.lower()}
     chosen = [device for device in devices(text, cell)
-              if device.model.startswith("sky130_fd_pr__res_") and set(device.nets[:2]) == pair]
+              if device.model.startswith(prefix) and set(device.nets[:2]) == pair]
     if not chosen:
-        raise ModelError(f"{cell}: no resistor between {first} and {second}")
+        raise ModelError(f"{cell}: no {prefix} between {first} and {second}")
     return chosen
+
+
+def resistors(text, cell, first, second):
+    return between(text, cell, "sky130_fd_pr__res_", first, second)
 
 
 def resistor_expression(path, device):
@@ -99,13 +103,7 @@ def resistor_expression(path, device):
 
 
 def capacitors(text, cell, first, second):
-    """Kit MIM capacitors between two nets, either plate first."""
-    pair = {first.lower(), second.lower()}
-    chosen = [device for device in devices(text, cell)
-              if device.model.startswith("sky130_fd_pr__cap_mim") and set(device.nets[:2]) == pair]
-    if not chosen:
-        raise ModelError(f"{cell}: no capacitor between {first} and {second}")
-    return chosen
+    return between(text, cell, "sky130_fd_pr__cap_mim", first, second)
 
 
 def capacitor_sum(path, chosen, share=1.0):

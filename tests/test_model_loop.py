@@ -62,15 +62,7 @@ def test_a2_path_alone_is_flat_above_the_filter():
     assert abs(swapped.gain(f)[0]) == pytest.approx(expected[0] / math.sqrt(2), rel=0.02)
 
 
-def test_read_figures(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("Doing analysis\ngm_ms = 76.3\nro_kohm = 0.104\nv(gate) = 1\n")
-    assert loop.read_figures(log) == {"gm_ms": 76.3, "ro_kohm": 0.104}
-    garbled = tmp_path / "bad.log"
-    garbled.write_text("gm_ms = 7x6\n")
-    with pytest.raises(loop.ModelError):
-        loop.read_figures(garbled)
-    with pytest.raises(loop.ModelError):
-        loop.read_figures(tmp_path / "missing.log")
+def test_missing_bench_figure_fails():
+    assert loop.need({"gm_ms": 1.0, "ro_kohm": 2.0}, "ro_kohm", "gm_ms") == [2.0, 1.0]
     with pytest.raises(loop.ModelError):
         loop.need({"gm_ms": 1.0}, "gm_ms", "ro_kohm")
