@@ -42,7 +42,7 @@ def simulate(corner):
         results = {name: future.result() for name, future in futures.items()}
 
     # A1's output stage at the gate voltage where the load step starts
-    gate = spice.need(results[f"pass_{STEP_LOW:g}"], "vgate_v", "pass_dc")
+    gate, = loop.need(results[f"pass_{STEP_LOW:g}"], "vgate_v")
     itp, floor, track = blocks.sink_transfer(corner, gate)
     results["output"] = step.Output(itp, floor, track)
     return results
@@ -65,11 +65,11 @@ def step_stage(results, loops):
     order = np.argsort(gate)
     difference, a2_gates, a2_current = results["a2_transfer"]
     heavy = loops[1e-2]
-    low_pass = results[f"pass_{5e-4:g}"]
+    low_pass = results[f"pass_{STEP_LOW:g}"]
     pass_loads = np.array([max(load, 1e-9) for load in LOADS])
     conductances = np.array([1e-3 / results[f"pass_{load:g}"]["ro_kohm"] for load in LOADS])
     gate_caps = np.array([results[f"pass_{load:g}"]["cgate_pf"] for load in LOADS]) * 1e-12
-    stage = step.Stage(
+    return step.Stage(
         pass_current=step.Table(gate[order], current[order]),
         replica=step.Table(gate[order], replica[order]),
         gds=step.Table(pass_loads, conductances),
@@ -89,7 +89,6 @@ def step_stage(results, loops):
         beta=heavy.beta,
         output=results["output"],
     )
-    return stage
 
 
 def main():

@@ -28,15 +28,13 @@ def a1_probes(text):
     miller = netlist.capacitors(text, "ldo_a1", "mc", "cmp")
     if len(resistor) != 1:
         raise ModelError("A1's nulling resistor is not one device")
-    ids = " + ".join(f"abs(@m.{A1}.{d.name}.m{d.model}[id])" for d in i6)
     return {
         "gm1_us": netlist.mosfet_sum(A1, pair, "gm", 1e6),
         "gm6_us": netlist.mosfet_sum(A1, m6, "gm", 1e6),
         "c1_pf": netlist.mosfet_sum(A1, m6, "cgg", 1e12),
         "cc_pf": netlist.capacitor_sum(A1, miller, 1e12),
-        "i6_ua": f"({ids})*1e6",
-        "i_pair_ua": "(" + " + ".join(f"abs(@m.{A1}.{d.name}.m{d.model}[id])" for d in pair)
-                     + ")*1e6",
+        "i6_ua": netlist.mosfet_sum(A1, i6, "id", 1e6, absolute=True),
+        "i_pair_ua": netlist.mosfet_sum(A1, pair, "id", 1e6, absolute=True),
         "rz_kohm": f"(1/{netlist.mosfet_sum(A1, switch, 'gds')} + "
                    f"{netlist.resistor_expression(A1, resistor[0])})/1e3",
     }
@@ -159,27 +157,6 @@ def trim(corner):
     return spice.run(corner, "a1_trim", spice.bench_body("benches/a1_trim.sp", corner.root))
 
 
-RESIDUAL_LINE = re.compile(r"residual\s+(-?1)\s+x\s+([0-9.]+)\s+LSB:\s+q at 0\.5 us\s*=\s*(\S+),"
-                           r"\s+q at 1 us\s*=\s*(\S+),\s+correct\s*=\s*(\S+)")
-
-
-def comparator_memory(log_text):
-    """The largest residual (LSB) that the 0.5 us strobe reads as the wrong sign, 0 if none."""
-    reads = RESIDUAL_LINE.findall(log_text)
-    if len(reads) != 6:
-        raise ModelError(f"a1_cmp printed {len(reads)} of its 6 residual reads")
-    wrong = [float(size) for side, size, early, late, correct in reads
-             if float(early) != (1.0 if side == "1" else 0.0)]
-    return max(wrong, default=0.0)
-
-
-def comparator(corner):
-    figures = spice.run(corner, "a1_cmp", spice.bench_body("benches/a1_cmp.sp", corner.root))
-    with open(os.path.join(corner.folder, "model", "a1_cmp.log")) as handle:
-        figures["memory_lsb"] = comparator_memory(handle.read())
-    return figures
-
-
 def samples(corner, count, seed):
     """A1 offset and divider ratio over mismatch samples, each its own run with its own seed."""
     body = circuit("benches/a1_open.inc", corner.root) + """
@@ -206,10 +183,4 @@ echo "beta = $&beta"
 
 def loadstep(corner):
     """The transistor load step, the figure the model is compared with."""
-    table = os.path.join(corner.folder, "model", "loadstep.txt")
-    body = spice.bench_body("benches/loadstep.sp", corner.root).replace(
-        ".endc", f"wrdata {table} v(vout) v(xdut.xcore.gate)\n.endc")
-    figures = spice.run(corner, "loadstep", body)
-    time, (vout, gate) = spice.read_table(table, 2)
-    figures["wave"] = (time, vout, gate)
-    return figures
+    return spice.run(corner, "loadstep", spice.bench_body("benches/loadstep.sp", corner.root))

@@ -73,9 +73,14 @@ def mosfets(text, cell, model, drain, gate, source=None):
     return chosen
 
 
-def mosfet_sum(path, chosen, parameter, share=1.0):
-    """An ngspice expression for the sum of a parameter over fingers, times share."""
+def mosfet_sum(path, chosen, parameter, share=1.0, absolute=False):
+    """An ngspice expression for the sum of a parameter over fingers, times share.
+
+    absolute takes each finger's magnitude, for currents of fingers drawn either way round.
+    """
     terms = [f"@m.{path}.{device.name}.m{device.model}[{parameter}]" for device in chosen]
+    if absolute:
+        terms = [f"abs({term})" for term in terms]
     return f"({' + '.join(terms)})*{share:g}"
 
 

@@ -30,12 +30,6 @@ def read_figures(text):
     return figures
 
 
-def need(figures, name, where):
-    if name not in figures:
-        raise ModelError(f"{where} printed no {name}")
-    return figures[name]
-
-
 @dataclass(frozen=True)
 class Corner:
     name: str

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import accuracy, blocks, netlist, noise, spice, step, trim
+from model import accuracy, loop, netlist, noise, spice, step, trim
 from model.loop import ModelError
 
 
@@ -139,6 +139,9 @@ def test_fingers_found_either_way_round():
     expression = netlist.mosfet_sum("xdut", found, "gm", 1e6)
     assert expression == ("(@m.xdut.x1.msky130_fd_pr__nfet_01v8_lvt[gm] + "
                           "@m.xdut.x2.msky130_fd_pr__nfet_01v8_lvt[gm])*1e+06")
+    assert netlist.mosfet_sum("xdut", found, "id", absolute=True) == \
+        ("(abs(@m.xdut.x1.msky130_fd_pr__nfet_01v8_lvt[id]) + "
+         "abs(@m.xdut.x2.msky130_fd_pr__nfet_01v8_lvt[id]))*1")
 
 
 def test_extracted_resistor_is_reached_inside_its_wrapper():
@@ -165,7 +168,7 @@ def test_meas_lines_read_with_their_trailers():
                                  "gm_us = 231.6\nbroken = nan\nv(gate) = 0.8\n")
     assert figures == {"vpre": 1.200356, "gm_us": 231.6}
     with pytest.raises(ModelError):
-        spice.need(figures, "broken", "test")
+        loop.need(figures, "broken")
 
 
 def test_table_must_have_its_columns(tmp_path):
@@ -179,14 +182,3 @@ def test_table_must_have_its_columns(tmp_path):
         spice.read_table(str(bad), 2)
     with pytest.raises(ModelError):
         spice.read_table(str(tmp_path / "missing.txt"), 1)
-
-
-def test_comparator_memory_from_its_reads():
-    lines = []
-    for size in ("0.05", "0.1", "0.25"):
-        lines.append(f"residual 1 x {size} LSB: q at 0.5 us = {int(size == '0.25')}, "
-                     f"q at 1 us = 1, correct = {int(size == '0.25')}")
-        lines.append(f"residual -1 x {size} LSB: q at 0.5 us = 0, q at 1 us = 0, correct = 1")
-    assert blocks.comparator_memory("\n".join(lines)) == 0.1
-    with pytest.raises(ModelError):
-        blocks.comparator_memory("\n".join(lines[:5]))
