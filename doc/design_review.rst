@@ -116,7 +116,9 @@ First reading
        The trim model (``tests/test_model_trim.py``) shows that HALF on ITP, as drawn, ends the
        search one LSB low on average (residual +0.5 to +1.5 LSB). With the unit on ITN,
        ``function`` (extracted) reads 0.330 % at ff_105C_1v98 but +2.08 % at tt_27C_1v80 and
-       0.1 mA, where the light-load soft enable's overshoot is still decaying, so the move waits
+       0.1 mA, where the light-load soft enable's overshoot is still decaying, so the move waits.
+       ``logic`` (no corner): 91 cases against the trim model, 12 of them with a comparator that
+       reads a residual of up to 0.25 LSB wrong, failures = 0
      - open, listed
    * - F11
      - The pass device sized at its dropout edge falls into triode at ss, -40 C, 1.62 V.
@@ -230,7 +232,13 @@ netlists and the other blocks as schematics.
      - ``loop`` at no load, 0.1, 1, 2, 4, 6 and 10 mA, three corners, extracted: phase margin
        48.3 deg or more from 0.1 to 10 mA (worst ff_105C_1v98, 2 mA; 49.3 deg at 1 mA), gain
        margin 10.7 dB or more (ff, 6 mA). ``loadstep``, extracted: undershoot 46.1, 56.7 and 31.5
-       mV, overshoot 57.4, 63.5 and 44.8 mV at tt, ss and ff.
+       mV, overshoot 57.4, 63.5 and 44.8 mV at tt, ss and ff. ``model`` at the three corners
+       (blocks extracted) prints the four loop conditions: ramp error 23.3, 18.1 and 29.2 mV, k at
+       0.1 mA 2.08, 1.21 and 3.55, light-load zero ratio 2.11, 0.77 and 5.69, heavy-load pole
+       ratio 5.11, 8.80 and 1.36 at tt, ss and ff, and a model undershoot of 42.3, 43.7 and
+       37.7 mV. The light-load zero ratio at ss and the heavy-load pole ratio at ff are below
+       the architecture's aims; the loop bench's margins hold there (55.4 deg or more at 0.1 mA,
+       10.7 dB or more at ff).
      - closed; the aim of 50 mV and 55 deg is not reached
    * - R2
      - A2 was neither wideband nor class AB: gm 35 to 115 uS, 2.8 to 5.6 uA at 50 mV.
