@@ -97,7 +97,7 @@ The figures table of the datasheet is written from a whole run by
 `python3 scripts/datasheet_table.py build/signoff/birate-ldo/spec/values.csv doc/datasheet.rst`.
 
 `make sim` builds the Verilated logic and runs the function bench at tt_27C_1v80. `make test` is
-what CI runs (`.ci/run`, which also installs the Python packages). The whole of `.ci/run` took 837 s
+what CI runs (`.ci/run`, which also installs the Python packages). The whole of `.ci/run` took 807 s
 on 8 cores in a fresh clone with an empty HOME (2026-12-24), against an aim of 30 minutes.
 
 ## Layout of the tree
