@@ -25,8 +25,12 @@ iload vout 0 pwl(0 0 24u 0 25u 9.9m)
 .control
 save v(vout) v(ready) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) i(vsup)
 tran 5n 34u
-meas tran v_0m1 avg v(vout) from=22u to=24u
-meas tran v_10m avg v(vout) from=32u to=34u
+meas tran v_0m1 avg v(vout) from=19u to=24u
+meas tran v_10m avg v(vout) from=29u to=34u
+meas tran top_0m1 max v(vout) from=19u to=24u
+meas tran bottom_0m1 min v(vout) from=19u to=24u
+meas tran top_10m max v(vout) from=29u to=34u
+meas tran bottom_10m min v(vout) from=29u to=34u
 meas tran ready_end find v(ready) at=34u
 meas tran b0 find v(xdut.t0) at=34u
 meas tran b1 find v(xdut.t1) at=34u
@@ -36,14 +40,20 @@ meas tran b4 find v(xdut.t4) at=34u
 let err_0m1 = (v_0m1 - 1.2)/1.2*100
 let err_10m = (v_10m - 1.2)/1.2*100
 let worst = max(abs(err_0m1), abs(err_10m))
+let drift_0m1 = (top_0m1 - bottom_0m1)*1e3
+let drift_10m = (top_10m - bottom_10m)*1e3
+let flat = (drift_0m1 le 1) and (drift_10m le 1)
 let code = (b0 gt 0.9) + 2*(b1 gt 0.9) + 4*(b2 gt 0.9) + 8*(b3 gt 0.9) + 16*(b4 gt 0.9)
 let ready_ok = ready_end gt 0.9
 echo "err_0m1_pct = $&err_0m1"
 echo "err_10m_pct = $&err_10m"
 echo "code = $&code"
 echo "ready = $&ready_ok"
-* no READY, no figure: the row then fails as not measured
-if ready_ok
+echo "drift_0m1_mv = $&drift_0m1"
+echo "drift_10m_mv = $&drift_10m"
+* no READY or a window that still moves by more than 1 mV in 5 us, no figure: the row then fails
+* as not measured
+if ready_ok and flat
   echo "vout_err_pct = $&worst"
 end
 .endc

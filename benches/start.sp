@@ -2,7 +2,8 @@
 * With leak=1 a bench switch stands in for the leakage of a long power-down: it pulls the internal
 * node VFILT to {vfilt_pd} from 20.5 to 24.5 us. The held VFILT drifts at up to 3.8 mV/ms toward
 * 0.25 V at ff_105C_1v98 (filter_hold bench), so a power-down of a second leaves it near 0.25 V.
-* With leak=0 (the default) the switch stays open.
+* With leak=0 (the default) the switch stays open. The run ends 36 us after the wake, so the final
+* value comes from a window that starts 30 us after it.
 .param iload=1m
 .param leak=0
 .param vfilt_pd=0.25
@@ -36,7 +37,7 @@ sleak xdut.xcore.vfilt vpd leakc 0 swleak
 
 .control
 save v(vout) v(en) v(ready) i(vsup) v(xdut.xcore.vfilt)
-tran 5n 40u
+tran 5n 61u
 write start.raw v(vout) v(en) v(ready) i(vsup)
 meas tran vfilt_wake find v(xdut.xcore.vfilt) at=24.9u
 .endc

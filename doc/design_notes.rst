@@ -801,3 +801,54 @@ reads -0.22 % (tt_27C_1v80) and -0.12 % (ff_105C_1v98) at 0.1 mA. The move waits
 light-load soft enable, since it would make the typical function row fail. The model follows the
 DAC as drawn (``half_side = 1`` in ``model/trim.py``), and the test that expects the residual
 within half an LSB stays as an expected failure.
+
+Light-load soft enable
+----------------------
+
+A1 wound up against A2's push
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The waveforms of the start bench at tt_27C_1v80 and 0.1 mA, run to 90 us, showed why the wake
+took so long. VFILT followed VOUT through the preset's 10 kOhm with a lag of about 60 ns, so on a
+ramp of about 1.2 V/us A2 saw some 80 mV and pushed the gate up with about 20 uA. M6 then had to
+sink I6 (8 uA), A2's push and the gate's charging current, which is more than its 30 uA limit.
+Once M6 sat in its limit, ITP was free and rose to 1.0 V. At the end of the ramp it had to come
+back to M6's trip through the Miller capacitor before the gate could rise, and VOUT overshot to
+1.45 V. A slow ring of about 1 MHz followed while PRESET was on, since with VFILT tied to VOUT
+through 60 ns A2's path is cut to a third at that frequency and A1 alone has little margin at
+light load. PRESET then fell with VOUT 40 to 50 mV above VFILT's final value, and A2 held VOUT on
+VFILT as it relaxed (1.244 V at 30 us, 1.195 V at 60 us). Against the settled value the wake took
+24 us, not the 8.7 us that the bench printed from its unsettled last microsecond.
+
+Two changes fixed it.
+
+* M6's sink limit follows ITRK (30 times its current), so eight more units of A1's bias (8 uA)
+  are switched into ITRK while PRESET is on and CAL is off. The limit rises from about 30 to
+  about 270 uA at typical, above A2's largest push (60 to 100 uA at 500 mV), so M6 stays out of
+  its limit, ITP stays within about 0.3 V of its trip and the Miller loop keeps control of the
+  gate. The boost sits in ``ldo_core`` beside the bias-good devices, because A1 is drawn and its
+  ITRK pin is already on the core's wiring.
+* The preset resistor went from 10 to 40 kOhm (``res_high_po`` 0.35 by 44 um). With 6 pF the lag
+  is about 0.25 us, so A2's high-pass gain at 1 MHz is about 0.8 instead of 0.35, and A2 keeps
+  its zero through the soft enable. The ring is gone.
+
+The runs behind the choice, at tt_27C_1v80 and 0.1 mA, wake against the settled value:
+
+==============================================  ==========  =========  ============
+Change                                          Wake (us)   Peak (mV)  Final (V)
+==============================================  ==========  =========  ============
+As built (10 kOhm, no boost)                    24          189        still moving
+Boost of 4 units, 10 kOhm                       4.95        84         1.1918
+Boost of 4 units, 20 kOhm                       3.95        59         1.1918
+Boost of 4 units, 40 kOhm                       2.40        45         1.1918
+Boost of 4 units, 80 kOhm                       2.48        40         1.1918
+Boost of 8 units, 40 kOhm                       1.98        35         1.1918
+==============================================  ==========  =========  ============
+
+In these runs the boost was also on during calibration. It moved M6's trip, the search ended on
+code 8 instead of 12, and VOUT settled at 1.1918 V (-0.68 %). The boost is now gated off by CAL,
+and the function bench at tt_27C_1v80 reads code 12 again (-0.32 % at 0.1 mA, -0.49 % at 10 mA).
+
+The bench now takes its final value from the mean of the last 5 us, at least 30 us after the wake,
+and prints no settling figure when that window moves by more than 1 mV. The function bench holds
+its two windows (19 to 24 us and 29 to 34 us) to the same 1 mV.

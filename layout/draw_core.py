@@ -262,7 +262,7 @@ def switch_pair(top, kit, x, width, left, right, bus, port=None, pfet_size=None,
     return x + 3.905 + shift, base + 2.72
 
 
-PRESET_BAR_X, PRESET_LENGTH = 65.0, 11.0
+PRESET_BAR_X, PRESET_LENGTH = 65.0, 44.0
 
 
 def draw_filter(layout, kit):

@@ -32,6 +32,16 @@ def window_mean(t, v, start, stop):
     return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
+def flat_mean(t, v, start, stop, drift):
+    """Mean of v over [start, stop], which must stay within `drift` peak to peak."""
+    mean = window_mean(t, v, start, stop)
+    inside = (np.asarray(t, dtype=float) >= start) & (np.asarray(t, dtype=float) <= stop)
+    spread = float(np.ptp(np.asarray(v, dtype=float)[inside]))
+    if spread > drift:
+        raise MeasureError(f"window {start} to {stop} moves {spread:.4g}, more than {drift:.4g}")
+    return mean
+
+
 def settling_time(t, v, start, stop, final, tolerance):
     """Time from `start` until v stays within `tolerance` (relative) of `final` up to `stop`."""
     t = np.asarray(t, dtype=float)

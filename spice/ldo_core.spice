@@ -33,6 +33,30 @@ xorhold HOLD bgb VSS VSS VIN VIN holda sky130_fd_sc_hd__or2_1
 xoreq EQ bgb VSS VSS VIN VIN eqa sky130_fd_sc_hd__or2_1
 xandss SSEN bg VSS VSS VIN VIN ssena sky130_fd_sc_hd__and2_1
 
+* sink-limit boost in the soft enable
+* With PRESET on, VFILT follows VOUT through 40 kOhm, so A2 pushes the gate up against the ramp
+* with up to its full 60 to 100 uA. Eight more units of A1's bias into ITRK raise M6's limit from
+* 30 to about 270 uA (30 x 9 uA) until PRESET falls, so M6 stays out of its limit and A1 does not
+* wind up at the pass device's threshold. Four units (150 uA) left 2.4 us of wake at tt and 0.1 mA,
+* eight give 2.0 us. 8 uA in the soft enable only.
+* The boost is kept out of calibration, where it moved M6's trip and the search ended four codes
+* low (code 8 against 12, function, tt_27C_1v80).
+xinvpr PRESET VSS VSS VIN VIN presetb sky130_fd_sc_hd__inv_1
+xorbst presetb CAL VSS VSS VIN VIN bstb sky130_fd_sc_hd__or2_1
+xmbst0 bst iba1 VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmbst1 bst iba1 VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmbst2 bst iba1 VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmbst3 bst iba1 VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmbst4 bst iba1 VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmbst5 bst iba1 VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmbst6 bst iba1 VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmbst7 bst iba1 VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* The switch's gate follows through 160 kOhm and 1.25 pF (0.2 us), because a sharp release
+* stepped M6's limiter and dipped VOUT by 14 mV at PRESET's fall at 10 mA (8.7 mV with the RC).
+xrbsg bstb bsg VSS sky130_fd_pr__res_high_po w=0.35 l=171
+xcbsg bsg VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xmbsw itrk bsg bst VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * wire load estimates between blocks
 cw_gate gate VSS 30f
 cw_vfb vfb VSS 10f

@@ -25,11 +25,13 @@ xrf9 rf8 VFILT VSS sky130_fd_pr__res_high_po w=0.35 l=258
 
 * preset switch from VOUT, around both the resistor and the isolation switch
 * The minimum-size isolation gate in series barely conducted at mid-rail at ss and -40 C, and
-* lvt devices keep this gate on there. Its 10 kOhm leaves VFILT about 70 ns behind VOUT, so A2
-* still damps the soft enable, which ran away at light load with VFILT tied to VOUT.
+* lvt devices keep this gate on there. Its 40 kOhm leaves VFILT about 0.25 us behind VOUT, so A2
+* keeps its zero through the soft enable (a high-pass gain of about 0.8 at 1 MHz, against 0.35
+* with 10 kOhm, where the A1-only loop rang near 1 MHz). A1's sink limit is raised while PRESET
+* is on, so A1 still wins against A2's push on the ramp.
 xmprn VOUT PRESET vpre VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmprp VOUT presetb vpre VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xrpre vpre VFILT VSS sky130_fd_pr__res_high_po w=0.35 l=11
+xrpre vpre VFILT VSS sky130_fd_pr__res_high_po w=0.35 l=44
 
 * filter capacitor, 4 x 27.2 um x 27.2 um = 6 pF
 xcf1 VFILT VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2

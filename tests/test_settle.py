@@ -44,3 +44,11 @@ def test_unsettled_fails():
     t = np.linspace(0, 1, 101)
     with pytest.raises(settle.MeasureError):
         settle.settling_time(t, np.sin(40 * t), 0, 1, 1.0, 0.01)
+
+
+def test_flat_mean_takes_a_flat_window_and_refuses_a_moving_one():
+    t = np.linspace(0, 10e-6, 1001)
+    v = 1.2 + np.where(t < 5e-6, 1e-3 * (5e-6 - t) / 5e-6 * 10, 0.0)
+    assert settle.flat_mean(t, v, 5e-6, 10e-6, 1e-3) == pytest.approx(1.2)
+    with pytest.raises(settle.MeasureError):
+        settle.flat_mean(t, v, 3e-6, 8e-6, 1e-3)

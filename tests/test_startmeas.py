@@ -7,7 +7,7 @@ import startmeas
 
 
 def start_waveform(first_bump, second_bump):
-    t = np.linspace(0, 32e-6, 32001)
+    t = np.linspace(0, 61e-6, 61001)
     en = np.where((t > 1e-6) & (t < 20e-6) | (t > 25e-6), 1.8, 0.0)
     vout = np.zeros_like(t)
     cold = (t > 1e-6) & (t < 20e-6)
@@ -49,8 +49,26 @@ def test_unsettled_wake_is_left_out(tmp_path):
     waveform["v(vout)"][late] = 1.2 + 0.1 * np.sin(2e7 * waveform["time"][late])
     rawwriter.write(tmp_path / "start.raw", [("Transient Analysis", waveform)])
     figures, problems = startmeas.measure(rawfile.read(tmp_path / "start.raw")[0], 1.8)
-    assert "t_wake_us" in problems and "t_wake_us" not in figures
-    assert figures["t_cold_us"] == pytest.approx(4.605, rel=0.01)
+    for name in ("final_v", "t_wake_us", "t_cold_us", "peak_mv"):
+        assert name in problems and name not in figures
+    assert figures["t_ready_us"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_slow_relaxation_is_no_final_value(tmp_path):
+    waveform = start_waveform(0, 0)
+    late = waveform["time"] > 25e-6
+    # 2 mV over the last 5 us, inside the 1 % band all along
+    waveform["v(vout)"][late] += 400 * (61e-6 - waveform["time"][late])
+    rawwriter.write(tmp_path / "start.raw", [("Transient Analysis", waveform)])
+    figures, problems = startmeas.measure(rawfile.read(tmp_path / "start.raw")[0], 1.8)
+    assert "final_v" in problems and "t_wake_us" not in figures
+
+
+def test_short_run_is_no_final_value(tmp_path):
+    waveform = {name: values[:40001] for name, values in start_waveform(0, 0).items()}
+    rawwriter.write(tmp_path / "start.raw", [("Transient Analysis", waveform)])
+    figures, problems = startmeas.measure(rawfile.read(tmp_path / "start.raw")[0], 1.8)
+    assert "final_v" in problems and "t_cold_us" not in figures
 
 
 def test_no_wake_fails(tmp_path):
