@@ -113,6 +113,11 @@ review: cosim layout logic-tb logic-powerup
 	$(SIM) filter_hold --corner ff_105C_1v98 2>&1 | tee $(BUILD)/review/filter_hold.log
 	$(SIM) filter_hold $(TT) 2>&1 | tee -a $(BUILD)/review/filter_hold.log
 	$(SIM) wake_step $(TT) 2>&1 | tee $(BUILD)/review/wake_step.log
+	for corner in $(CORNERS); do \
+		$(SIM) powerup --corner $$corner --at iload=1e-9 --at aon=1; \
+	done 2>&1 | tee $(BUILD)/review/powerup.log
+	$(SIM) powerup --corner ff_105C_1v98 --at iload=1e-9 --at tramp=1e-4 2>&1 | tee -a $(BUILD)/review/powerup.log
+	$(SIM) powerup $(SS) --at iload=1e-9 --at tramp=1e-6 2>&1 | tee -a $(BUILD)/review/powerup.log
 
 # Block benches at the crossings of the specification's ranges, outside the sign-off (make -j3 crossings)
 CROSS := signoff sim crossings/birate-ldo-crossings.toml

@@ -165,6 +165,13 @@ VOUT settles within 1 % in 10.3 to 13.7 us of a cold start (start bench, both lo
 corners). A warm wake settles in 1.55 to 1.90 us at 10 mA but takes 7.1 to 9.4 us at 0.1 mA,
 where the soft enable overshoots and only the light load discharges VOUT (see Known limits).
 
+EN may be tied to VIN. RST_N must then stay low until VIN is in range, and while it is low the
+gate is held at VIN whatever the clock and the flops do. With a 10 us ramp of VIN, VOUT stays
+below 10 mV at tt_27C_1v80 and ss_n40C_1v62 until the search ends, and below 0.59 V at
+ff_105C_1v98 with no load, where the pass device's leakage charges it (powerup bench, extracted
+core). The cold start runs once RST_N rises, and READY follows 12.75 us later at every corner and
+load.
+
 Figures
 -------
 
@@ -487,7 +494,9 @@ Known limits
 
 Every row that is not met stands in ``signoff/pending`` with its figure and reason. A warm wake
 at light load takes 7.1 to 9.4 us, because the soft enable overshoots when the gate reaches the
-pass device's threshold and only the light load discharges VOUT. The output error after
+pass device's threshold and only the light load discharges VOUT. The same overshoot takes VOUT
+to 1.59 V at ss_n40C_1v62 and 0.1 mA at a cold start, and so at a power-up with EN tied to VIN.
+The output error after
 calibration is 0.555 % at ff_105C_1v98 and 10 mA, and 17 of the 24 mismatch samples of the
 accuracy row miss 0.5 %. The search ends one LSB low on average because the DAC's HALF unit is on
 the wrong side, and its move waits for the light-load soft enable (design notes). The model's

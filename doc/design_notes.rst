@@ -534,6 +534,39 @@ ss_n40C_1v62 (was 3.7 and 4.8 us), because PRESET now falls while VOUT is still 
 overshoot of up to 390 mV and only the load discharges it. The wake stays listed, and the overshoot
 at the pass device's threshold is still the cause to remove.
 
+Power-up with EN tied to VIN
+----------------------------
+
+The powerup bench ramps VIN from 0 in 10 us with EN tied to VIN, runs CLK from the start through a
+kit inverter on VIN, and releases RST_N 2 us after the ramp. The review's power-up case had VOUT
+at 1.37 V (tt) and 1.59 V (ss) before the start had finished, and the bench finds 1.397 V at
+tt_27C_1v80 and 1.590 V at ss_n40C_1v62, at 0.1 mA. The peak does not come from the power-up,
+though. Until the search ends the gate stays within about 10 mV of VIN once VIN is above 1 V, and
+VOUT reads 10 mV or less at tt and ss. At ss_n40C_1v62 and 0.1 mA the gate is released at
+21.4 us. It falls through the pass device's dead zone while ITP winds up to 1.21 V, and VOUT
+reaches 1.595 V at 22.7 us, 2 us before READY. This is the overshoot of the light-load soft
+enable (design review finding D2), and the start bench shows the same one at a cold start
+(peak_mv 394 mV at ss_n40C_1v62 and 0.1 mA). No circuit was changed for the power-up, since the
+cure is the soft enable's own (the architecture, "DC authority and recovery"). The row on the
+peak up to READY stays listed until then.
+
+The hold through the ramp rests on two things that need no clock edge and no flop. While RST_N is
+low the logic's decode sets HOLD high and every other control low, whatever state the flops came
+up in. Bias good holds the gate as well until A1 is biased, and its inverter follows VIN while the
+bias is off, so the gate's pull-up is driven even before the logic works. The logic in the bench
+is ideal and reads its inputs at a fixed 0.9 V, so EN tied to VIN reads low until VIN reaches
+0.9 V, while real logic on VIN would read it high as soon as it works. With ``aon=1`` the bench
+drives EN from an always-on 1.8 V rail instead, so the analog blocks are enabled from the start
+of the ramp. VOUT's peak under the hold then moves by 1 mV or less at the three corners with no
+load. The logic's power-up testbench covers the flops' random states and finds the search run
+every time.
+
+The highest peak under the hold is at ff_105C_1v98 with no load, where the pass device leaks
+about 10 uA with its gate at VIN and only the divider's 60 kOhm takes it: 0.585 V with the 10 us
+ramp and 0.749 V with a 100 us ramp, as VOUT approaches the level where the leakage and the
+divider balance. A 1 us ramp at ss_n40C_1v62, where the gate's pull-up is weakest against the
+gate's capacitance, gives 4.5 mV.
+
 A1's search bias
 ----------------
 

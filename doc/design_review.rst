@@ -348,3 +348,39 @@ netlists and the other blocks as schematics.
        gm_p K_i, so Cc went from 4 to 2.5 pF; A2's 52 to 106 uA at 300 mV stays above the limiter.
      - ``loadstep``, extracted: overshoot 57.4, 63.5 and 44.8 mV at tt, ss and ff (limit 80).
      - closed
+
+Third reading
+-------------
+
+The third reading took the whole build with the drawn core. Runs are ``signoff sim
+signoff/birate-ldo.toml BENCH --corner CORNER`` with ldo_a1, ldo_a2, ldo_filter and ldo_trimdac
+simulated from their extracted netlists and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 26 30 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+     - Status
+   * - D7
+     - Supply power-up with EN tied to VIN and RST_N released once VIN is in range: VOUT peaked at
+       1.37 V (tt) and 1.59 V (ss) before the start had finished.
+     - medium
+     - None in the circuits. The gate stays held through the ramp and the search, by HOLD (set
+       from RST_N alone by the logic's decode) and by bias good. The peak comes after the gate's
+       release at the end of the search, from the light-load soft enable of D2, whose cure is the
+       soft enable's.
+     - ``powerup`` (10 us ramp) at no load, 0.1 and 10 mA: VOUT's peak until the gate's release
+       (hold_peak_v) is 9.7, 4.6 and 0.3 mV at tt_27C_1v80, 4.1, 2.1 and 0.1 mV at ss_n40C_1v62,
+       and 585, 340 and 9 mV at ff_105C_1v98, from the pass device's leakage. The peak up to
+       READY (vout_peak_v) is 1.397, 1.397 and 1.227 V at tt, 1.517, 1.590 and 1.200 V at ss, and
+       1.264, 1.289 and 1.194 V at ff. READY comes 12.75 us after RST_N at every corner and load.
+       ``powerup --at aon=1`` (EN from an always-on rail) at no load: hold_peak_v 9.2, 3.9 and
+       584 mV at tt, ss and ff. ``powerup --at tramp=1e-4`` (100 us ramp) at ff_105C_1v98 and no
+       load: 749 mV. ``powerup --at tramp=1e-6`` at ss_n40C_1v62 and no load: 4.5 mV.
+       ``make logic-powerup``: powerup_failures = 0 over eight random flop states.
+     - hold closed (powerup_hold_peak); the peak up to READY open, listed (powerup_peak) with D2
