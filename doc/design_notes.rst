@@ -543,12 +543,32 @@ at 1.37 V (tt) and 1.59 V (ss) before the start had finished, and the bench find
 tt_27C_1v80 and 1.590 V at ss_n40C_1v62, at 0.1 mA. The peak does not come from the power-up,
 though. Until the search ends the gate stays within about 10 mV of VIN once VIN is above 1 V, and
 VOUT reads 10 mV or less at tt and ss. At ss_n40C_1v62 and 0.1 mA the gate is released at
-21.4 us. It falls through the pass device's dead zone while ITP winds up to 1.21 V, and VOUT
+21.4 us. It falls through the pass device's dead zone while ITP winds up to 1.25 V, and VOUT
 reaches 1.595 V at 22.7 us, 2 us before READY. This is the overshoot of the light-load soft
 enable (design review finding D2), and the start bench shows the same one at a cold start
 (peak_mv 394 mV at ss_n40C_1v62 and 0.1 mA). No circuit was changed for the power-up, since the
 cure is the soft enable's own (the architecture, "DC authority and recovery"). The row on the
 peak up to READY stays listed until then.
+
+The two phases look like this in the bench (0.1 mA; volts, with bias good read at its sensing
+node and A1's output at CMP, which A1's output switch joins to the gate while CAL is low).
+
+=======================  =====  =====  ==========  =========  =====  =====  =====
+Time                     VIN    Gate   Pass HOLD   Bias good  CMP    A2EN   VOUT
+=======================  =====  =====  ==========  =========  =====  =====  =====
+tt, ramp, 2.5 us         0.45   0.37   0.26        0.00       0.22   0.18   0.004
+tt, ramp, 5 us           0.90   0.90   0.90        0.00       0.64   0.00   0.003
+tt, ramp, 7 us           1.26   1.25   1.26        1.16       1.25   0.00   0.003
+tt, ramp end, 10 us      1.80   1.79   1.80        1.66       1.79   0.00   0.002
+ss, released, 21.4 us    1.62   1.62   0.93        0.75       1.62   1.62   0.000
+ss, 0.5 us later         1.62   1.17   0.00        1.30       1.17   1.62   0.000
+ss, 1.0 us later         1.62   0.79   0.00        1.24       0.68   1.62   0.756
+ss, peak, 22.7 us        1.62   0.65   0.00        1.26       0.60   1.62   1.595
+ss, READY, 24.75 us      1.62   0.76   0.00        1.24       1.01   1.62   1.117
+=======================  =====  =====  ==========  =========  =====  =====  =====
+
+At 2.5 us the kit gates on VIN cannot yet drive full levels, but at 0.45 V the pass device does not
+conduct either. From 7 us bias good is up and HOLD alone keeps the gate.
 
 The hold through the ramp rests on two things that need no clock edge and no flop. While RST_N is
 low the logic's decode sets HOLD high and every other control low, whatever state the flops came
