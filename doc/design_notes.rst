@@ -545,10 +545,13 @@ though. Until the search ends the gate stays within about 10 mV of VIN once VIN 
 VOUT reads 10 mV or less at tt and ss. At ss_n40C_1v62 and 0.1 mA the gate is released at
 21.4 us. It falls through the pass device's dead zone while ITP winds up to 1.25 V, and VOUT
 reaches 1.595 V at 22.7 us, 2 us before READY. This is the overshoot of the light-load soft
-enable (design review finding D2), and the start bench shows the same one at a cold start
-(peak_mv 394 mV at ss_n40C_1v62 and 0.1 mA). No circuit was changed for the power-up, since the
+enable (design review finding D2). The start bench's cold start at 0.1 mA peaks 187, 394 and
+93 mV above its final value at tt, ss and ff, which is about where the power-up's 1.397, 1.590
+and 1.289 V lie. No circuit was changed for the power-up, since the
 cure is the soft enable's own (the architecture, "DC authority and recovery"). The row on the
-peak up to READY stays listed until then.
+peak up to READY stays listed until then. The calibration itself runs as at a cold start: READY
+comes 12.75 us after RST_N at every corner and load, and the final error is the function bench's
+(-0.25 to -0.55 % where the window is flat).
 
 The two phases look like this in the bench (0.1 mA; volts, with bias good read at its sensing
 node and A1's output at CMP, which A1's output switch joins to the gate while CAL is low).

@@ -379,8 +379,13 @@ simulated from their extracted netlists and the other blocks as schematics.
        and 585, 340 and 9 mV at ff_105C_1v98, from the pass device's leakage. The peak up to
        READY (vout_peak_v) is 1.397, 1.397 and 1.227 V at tt, 1.517, 1.590 and 1.200 V at ss, and
        1.264, 1.289 and 1.194 V at ff. READY comes 12.75 us after RST_N at every corner and load.
+       VOUT's error in the final window, where it is flat: -0.49 % at tt and 10 mA, -0.29 and
+       -0.46 % at ss and 0.1 and 10 mA, and -0.25, -0.35 and -0.55 % at ff; the windows at tt
+       with no load and 0.1 mA and at ss with no load still drift (1.5, -8.7 and -5.9 mV), so
+       no error is printed there.
        ``powerup --at aon=1`` (EN from an always-on rail) at no load: hold_peak_v 9.2, 3.9 and
        584 mV at tt, ss and ff. ``powerup --at tramp=1e-4`` (100 us ramp) at ff_105C_1v98 and no
        load: 749 mV. ``powerup --at tramp=1e-6`` at ss_n40C_1v62 and no load: 4.5 mV.
-       ``make logic-powerup``: powerup_failures = 0 over eight random flop states.
+       ``start`` at 0.1 mA: cold-start peak_mv 187, 394 and 93 mV at tt, ss and ff, the same
+       overshoot. ``make logic-powerup``: powerup_failures = 0 over eight random flop states.
      - hold closed (powerup_hold_peak); the peak up to READY open, listed (powerup_peak) with D2
