@@ -118,6 +118,7 @@ review: cosim layout logic-tb logic-powerup
 	done 2>&1 | tee $(BUILD)/review/powerup.log
 	$(SIM) powerup --corner ff_105C_1v98 --at iload=1e-9 --at tramp=1e-4 2>&1 | tee -a $(BUILD)/review/powerup.log
 	$(SIM) powerup $(SS) --at iload=1e-9 --at tramp=1e-6 2>&1 | tee -a $(BUILD)/review/powerup.log
+	$(SIM) powerup --corner ff_105C_1v98 --at iload=1e-9,1e-4 --at trst=8.2e-6 2>&1 | tee -a $(BUILD)/review/powerup.log
 
 # Block benches at the crossings of the specification's ranges, outside the sign-off (make -j3 crossings)
 CROSS := signoff sim crossings/birate-ldo-crossings.toml

@@ -1,7 +1,8 @@
 * powerup: VIN ramped from 0 with EN tied to VIN, RST_N released once VIN is in range, at {iload}
-* The 10 us ramp is a supply regulator on the board starting into its own soft start; tramp=100u
-* gives the pass device's leakage ten times longer to charge VOUT under the hold. RST_N comes from
-* a block on another supply (a power-on reset) and is released 2 us after the ramp ends.
+* The 10 us ramp is a supply regulator on the board starting into its own soft start. A 100 us
+* ramp (tramp=1e-4) gives the pass device's leakage ten times longer to charge VOUT under the hold.
+* RST_N comes from a block on another supply (a power-on reset) and is released 2 us after the
+* ramp ends.
 * With aon=1 EN comes from an always-on 1.8 V rail instead. The logic's input bridges read at a
 * fixed 0.9 V, so EN tied to VIN reads low below VIN = 0.9 V, while real logic on VIN would read it
 * high as soon as it works; EN from the rail covers that case, since the logic then enables the

@@ -386,6 +386,9 @@ simulated from their extracted netlists and the other blocks as schematics.
        ``powerup --at aon=1`` (EN from an always-on rail) at no load: hold_peak_v 9.2, 3.9 and
        584 mV at tt, ss and ff. ``powerup --at tramp=1e-4`` (100 us ramp) at ff_105C_1v98 and no
        load: 749 mV. ``powerup --at tramp=1e-6`` at ss_n40C_1v62 and no load: 4.5 mV.
+       ``powerup --at trst=8.2e-6`` at ff_105C_1v98 (RST_N released as VIN passes 1.62 V on
+       its way to 1.98 V): hold_peak_v 286 and 164 mV at no load and 0.1 mA, the same peaks up
+       to READY and the same final errors as with the release after the ramp.
        ``start`` at 0.1 mA: cold-start peak_mv 187, 394 and 93 mV at tt, ss and ff, the same
        overshoot. ``make logic-powerup``: powerup_failures = 0 over eight random flop states.
      - hold closed (powerup_hold_peak); the peak up to READY open, listed (powerup_peak) with D2
