@@ -534,6 +534,62 @@ ss_n40C_1v62 (was 3.7 and 4.8 us), because PRESET now falls while VOUT is still 
 overshoot of up to 390 mV and only the load discharges it. The wake stays listed, and the overshoot
 at the pass device's threshold is still the cause to remove.
 
+Power-up with EN tied to VIN
+----------------------------
+
+The powerup bench ramps VIN from 0 in 10 us with EN tied to VIN, runs CLK from the start through a
+kit inverter on VIN, and releases RST_N 2 us after the ramp. The review's power-up case had VOUT
+at 1.37 V (tt) and 1.59 V (ss) before the start had finished, and the bench finds 1.397 V at
+tt_27C_1v80 and 1.590 V at ss_n40C_1v62, at 0.1 mA. The peak does not come from the power-up,
+though. Until the search ends the gate stays within about 10 mV of VIN once VIN is above 1 V, and
+VOUT reads 10 mV or less at tt and ss. At ss_n40C_1v62 and 0.1 mA the gate is released at
+21.4 us. It falls through the pass device's dead zone while ITP winds up to 1.25 V, and VOUT
+reaches 1.595 V at 22.7 us, 2 us before READY. This is the overshoot of the light-load soft
+enable (design review finding D2). The start bench's cold start at 0.1 mA peaks 187, 394 and
+93 mV above its final value at tt, ss and ff, which is about where the power-up's 1.397, 1.590
+and 1.289 V lie. No circuit was changed for the power-up, since the
+cure is the soft enable's own (the architecture, "DC authority and recovery"). The row on the
+peak up to READY stays listed until then. The calibration itself runs as at a cold start: READY
+comes 12.75 us after RST_N at every corner and load, and the final error is the function bench's
+(-0.25 to -0.55 % where the window is flat).
+
+The two phases look like this in the bench (0.1 mA; volts, with bias good read at its sensing
+node and A1's output at CMP, which A1's output switch joins to the gate while CAL is low).
+
+=======================  =====  =====  ==========  =========  =====  =====  =====
+Time                     VIN    Gate   Pass HOLD   Bias good  CMP    A2EN   VOUT
+=======================  =====  =====  ==========  =========  =====  =====  =====
+tt, ramp, 2.5 us         0.45   0.37   0.26        0.00       0.22   0.18   0.004
+tt, ramp, 5 us           0.90   0.90   0.90        0.00       0.64   0.00   0.003
+tt, ramp, 7 us           1.26   1.25   1.26        1.16       1.25   0.00   0.003
+tt, ramp end, 10 us      1.80   1.79   1.80        1.66       1.79   0.00   0.002
+ss, released, 21.4 us    1.62   1.62   0.93        0.75       1.62   1.62   0.000
+ss, 0.5 us later         1.62   1.17   0.00        1.30       1.17   1.62   0.000
+ss, 1.0 us later         1.62   0.79   0.00        1.24       0.68   1.62   0.756
+ss, peak, 22.7 us        1.62   0.65   0.00        1.26       0.60   1.62   1.595
+ss, READY, 24.75 us      1.62   0.76   0.00        1.24       1.01   1.62   1.117
+=======================  =====  =====  ==========  =========  =====  =====  =====
+
+At 2.5 us the kit gates on VIN cannot yet drive full levels, but at 0.45 V the pass device does not
+conduct either. From 7 us bias good is up and HOLD alone keeps the gate.
+
+The hold through the ramp rests on two things that need no clock edge and no flop. While RST_N is
+low the logic's decode sets HOLD high and every other control low, whatever state the flops came
+up in. Bias good holds the gate as well until A1 is biased, and its inverter follows VIN while the
+bias is off, so the gate's pull-up is driven even before the logic works. The logic in the bench
+is ideal and reads its inputs at a fixed 0.9 V, so EN tied to VIN reads low until VIN reaches
+0.9 V, while real logic on VIN would read it high as soon as it works. With ``aon=1`` the bench
+drives EN from an always-on 1.8 V rail instead, so the analog blocks are enabled from the start
+of the ramp. VOUT's peak under the hold then moves by 1 mV or less at the three corners with no
+load. The logic's power-up testbench covers the flops' random states and finds the search run
+every time.
+
+The highest peak under the hold is at ff_105C_1v98 with no load, where the pass device leaks
+about 10 uA with its gate at VIN and only the divider's 60 kOhm takes it: 0.585 V with the 10 us
+ramp and 0.749 V with a 100 us ramp, as VOUT approaches the level where the leakage and the
+divider balance. A 1 us ramp at ss_n40C_1v62, where the gate's pull-up is weakest against the
+gate's capacitance, gives 4.5 mV.
+
 A1's search bias
 ----------------
 
