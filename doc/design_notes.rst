@@ -908,3 +908,32 @@ and the function bench at tt_27C_1v80 reads code 12 again (-0.32 % at 0.1 mA, -0
 The bench now takes its final value from the mean of the last 5 us, at least 30 us after the wake,
 and prints no settling figure when that window moves by more than 1 mV. The function bench holds
 its two windows (19 to 24 us and 29 to 34 us) to the same 1 mV.
+
+Soft enable ringing at ss and 10 mA (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_n40C_1v62 and 10 mA the soft enable now rings at about 20 MHz for 0.4 us, and the cold
+start peaks 180 mV above the final value (start, extracted core). Bias good comes 0.82 us after EN,
+and the gate then needs 0.7 us to reach the cold pass device's threshold, while the soft-start ramp
+runs on to 0.45 V. VOUT then catches up in about 0.3 us, VFILT lags it by up to 1 V through the
+preset's 40 kOhm, and A2 pushes the gate at its largest current while M6 sinks well above its
+normal limit. The ring comes at the end of that catch-up. The preset resistor decides between
+this ring and the light-load wake (ss, 10 mA, and tt or ss, 0.1 mA, eight boost units, wake
+against the settled value):
+
+================  ===================  ====================  ====================
+Preset resistor   ss 10 mA peak (mV)   tt 0.1 mA wake (us)   ss 0.1 mA wake (us)
+================  ===================  ====================  ====================
+20 kOhm           15                   3.40                  4.45
+30 kOhm           105                  2.42                  not run
+40 kOhm           180                  1.98                  3.15
+================  ===================  ====================  ====================
+
+40 kOhm stays, because the light-load wake is what the plan's finding asks for and the ring is
+over before the 2 us mark. The cause common to both is the ramp running ahead while the gate
+crosses the dead zone, so the next change is a detector that holds the ramp until the pass device
+conducts.
+
+A sharp release of the boost at PRESET's fall stepped M6's limiter and dipped VOUT by 14 mV
+(1.15 %) at 10 mA, which made the 10 mA wake read 4.8 us at tt. The boost switch's gate now
+follows through 160 kOhm and 1.25 pF, and the dip is 8.7 mV.

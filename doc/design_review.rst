@@ -349,10 +349,11 @@ netlists and the other blocks as schematics.
      - ``loadstep``, extracted: overshoot 57.4, 63.5 and 44.8 mV at tt, ss and ff (limit 80).
      - closed
 
-Third reading
--------------
+Review of the whole build with the drawn core
+---------------------------------------------
 
-The third reading took the whole build with the drawn core. Runs are ``signoff sim
+This reading took the whole build with the drawn core (findings D1 to D7, and E1 to E5 from one
+reading of the revised plan). Runs are ``signoff sim
 signoff/birate-ldo.toml BENCH --corner CORNER`` with ldo_a1, ldo_a2, ldo_filter and ldo_trimdac
 simulated from their extracted netlists and the other blocks as schematics.
 
@@ -366,6 +367,62 @@ simulated from their extracted netlists and the other blocks as schematics.
      - Fix
      - Run and result
      - Status
+   * - D2
+     - The light-load soft enable overshoots and relaxes: start, tt, 0.1 mA, VOUT at 1.40 V after
+       bias good and 1.2475 V at READY.
+     - high
+     - M6's sink limit is raised from about 30 to 270 uA while PRESET is on and CAL is off (eight
+       units of A1's bias into ITRK, released through a 0.2 us RC), and the preset resistor went
+       from 10 to 40 kOhm, so A2 keeps its zero through the soft enable. See the design notes,
+       light-load soft enable.
+     - ``start`` before the change, tt_27C_1v80, 0.1 mA, run to 90 us: peak 1.45 V, VOUT 1.244 V
+       at 30 us and 1.195 V at 60 us, wake 24 us against the settled value. After, each corner
+       at 0.1 and 10 mA: wake 1.98 and 1.81 us (tt), 3.15 and 2.93 us (ss), 1.40 and 1.30 us
+       (ff); cold-start peak 36.8 and 11.8 mV (tt), 56.0 and 180.5 mV (ss), 19.1 and 2.1 mV (ff).
+       ``function``, nominal: -0.32 and -0.49 % at tt, -0.27 and -0.46 % at ss (code 12 at both).
+     - closed at tt and ff; the wake at ss and a ring of the soft enable at ss and 10 mA open,
+       listed (warm_wake, soft_enable_ring)
+   * - D5
+     - The start bench measured the wake against the mean of its last microsecond, while VOUT was
+       still falling 2 mV/us.
+     - medium
+     - The start bench runs 36 us past the wake and takes the final value from its last 5 us,
+       which must move by 1 mV or less, or no settling figure is printed. The cold start settles
+       toward the same value. The function bench holds its two 5 us windows to 1 mV in the same
+       way.
+     - ``start`` at tt_27C_1v80 and 0.1 mA before the soft-enable change: 8.67 us printed, 24 us
+       against the value 30 us later. After the change, the final window moves by less than
+       0.01 mV at every corner and load (start and function, nominal).
+     - closed
+   * - E4
+     - A bleed released as a ramp does not fit the 2 us wake, and A1 winds up at the pass
+       device's threshold.
+     - medium
+     - The bleed stays a cold-start part (on through the search and the park phase). The ITP clamp
+       of the plan was not built. At 10 mA M6 carries about 40 uA, more than its 30 uA limit at
+       no load, so a clamp on ITP low enough to stop the wind-up at light load would also act at
+       10 mA. Raising M6's limit through the soft enable removes the cause instead, and ITP no
+       longer leaves M6's range.
+     - ``start``, tt_27C_1v80, 0.1 mA: ITP peaks at about 0.8 V, against 1.0 V before, and the
+       gate crosses the dead zone in about 0.3 us. At ss_n40C_1v62 the crossing takes about
+       0.5 us, 0.23 us after bias good goes to charging ITP to M6's trip.
+     - closed at tt and ff; the crossing at ss open with D2
+   * - E5
+     - A replica that biases the gate to threshold is either too fast or too slow.
+     - medium
+     - None built. At ss the soft-start ramp still runs ahead of VOUT for about 0.7 us while the
+       gate crosses the dead zone, and VOUT then catches up in about 0.3 us. That catch-up is the
+       rest of the wake at ss and the start of the ring at 10 mA, so a detector that holds the
+       ramp until the pass device conducts is the next change.
+     - ``start``, ss_n40C_1v62, 0.1 and 10 mA (waveforms): bias good 0.82 us after EN, the pass
+       device conducts 0.7 us later with VRS at 0.45 to 0.5 V.
+     - open, listed with D2 (warm_wake)
+   * - D6
+     - The model's yield is blind to the start residue, the search error and load regulation.
+     - medium
+     - Not done in this build. The model's trim search still takes a typed comparator memory.
+     - None.
+     - open, listed (model_start_terms)
    * - D7
      - Supply power-up with EN tied to VIN and RST_N released once VIN is in range: VOUT peaked at
        1.37 V (tt) and 1.59 V (ss) before the start had finished.
