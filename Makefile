@@ -108,6 +108,10 @@ review: cosim layout logic-tb logic-powerup
 	$(SIM) a1_track $(TT) --schematic 2>&1 | tee $(BUILD)/review/a1_track.log
 	$(SIM) a1_cmp $(SS) 2>&1 | tee $(BUILD)/review/a1_cmp.log
 	$(SIM) a1_cmp --corner ff_105C_1v98 2>&1 | tee -a $(BUILD)/review/a1_cmp.log
+	$(SIM) a1_cmp $(TT) 2>&1 | tee -a $(BUILD)/review/a1_cmp.log
+	for corner in $(CORNERS); do $(SIM) trim_check --corner $$corner --samples 0; done 2>&1 \
+		| tee $(BUILD)/review/trim_check.log
+	$(SIM) trim_check $(SS) --samples 8 2>&1 | tee -a $(BUILD)/review/trim_check.log
 	$(SIM) pass_dc $(SS) --at iload=1e-2 2>&1 | tee $(BUILD)/review/pass_dc.log
 	$(SIM) pass_dc $(SS) --at iload=1e-2 --at temp=105 2>&1 | tee -a $(BUILD)/review/pass_dc.log
 	$(SIM) filter_hold --corner ff_105C_1v98 2>&1 | tee $(BUILD)/review/filter_hold.log

@@ -14,9 +14,10 @@ iba ib 0 8u
 ibd ibd 0 1u
 
 * controls through kit drivers
-* The code holds its trial value up to 1 us and then steps to 15 (01111), which with HALF
-* high is the zero of the DAC. EQ is high for the first 250 ns of each 1 us bit cycle, and low
-* at t = 0 so that the DC trip points are taken with the first stage free.
+* The code holds its trial value up to 1 us and then steps to 15 (01111), one LSB below the
+* DAC's zero with HALF high. EQ is high for the first 250 ns of the trial, and low at t = 0 so
+* that the DC trip points are taken with the first stage free. The strobes at 1.5 and 2 us are
+* the reads of a search at two and at three clock cycles a bit.
 ven hi_s 0 {vdd}
 vt0 t0_s 0 pwl(0 {t0a} 1u {t0a} 1.002u {vh})
 vt1 t1_s 0 pwl(0 {t1a} 1u {t1a} 1.002u {vh})
@@ -65,11 +66,12 @@ set thr = $&thr
 echo "latch_threshold_v = $thr"
 
 * DC trip points at codes 15 and 16, so one LSB at the input is their difference
+* Steps of 10 uV (0.02 LSB), interpolated by the measure, because every point needs gmin stepping
 let vlow = v(vrefs)[0] - 0.005
 let vhigh = v(vrefs)[0] + 0.005
 set vlow = $&vlow
 set vhigh = $&vhigh
-dc vrss $vlow $vhigh 2u
+dc vrss $vlow $vhigh 10u
 meas dc trip15 find v(vrs) when v(cmp)=$thr cross=1
 set trip15 = $&trip15
 alterparam t0a = 0
@@ -78,7 +80,7 @@ alterparam t2a = 0
 alterparam t3a = 0
 alterparam t4a = $vdd
 reset
-dc vrss $vlow $vhigh 2u
+dc vrss $vlow $vhigh 10u
 meas dc trip16 find v(vrs) when v(cmp)=$thr cross=1
 let lsb = $trip15 - trip16
 set lsb = $&lsb
@@ -86,7 +88,9 @@ let lsb_mv = lsb*1000
 echo "lsb_mv = $&lsb_mv"
 
 * trial at code 23 (-8 LSB), then +r; trial at code 7 (+8 LSB), then -r
+* The search reads at three cycles a bit, so cmp_ok judges the read 0.75 us after EQ falls.
 set ok = 1
+set early = 1
 foreach r 0.05 0.1 0.25
   foreach side 1 -1
     if $side > 0
@@ -109,13 +113,18 @@ foreach r 0.05 0.1 0.25
     let qa = qa gt 0.9
     let qb = qb gt 0.9
     let want = $side gt 0
-    let good = (qa eq want)*(qb eq want)
+    let good = qb eq want
+    let fast = qa eq want
     echo "residual $side x $r LSB: q at 0.5 us = $&qa, q at 1 us = $&qb, correct = $&good"
     if good eq 0
       set ok = 0
     end
+    if fast eq 0
+      set early = 0
+    end
   end
 end
+echo "cmp_ok_two_cycles = $early"
 echo "cmp_ok = $ok"
 .endc
 .end

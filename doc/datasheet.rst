@@ -129,24 +129,24 @@ on the extracted core.
      - 0
      - HOLD keeps the gate at VIN, A1 settles as a comparator (CAL, HALF)
    * - Search strobes, MSB first
-     - 7, 9, 11, 13, 15
-     - 3.5 to 7.5 us
-     - Each bit set, settled one cycle and latched the next
+     - 8, 11, 14, 17, 20
+     - 4 to 10 us
+     - Each bit set, settled two cycles and latched the next
    * - Code valid, park
-     - 16
-     - 8 us
+     - 21
+     - 10.5 us
      - The analog blocks power down for two cycles
    * - Soft enable
-     - 18 to 24
-     - 9 to 12 us
+     - 23 to 29
+     - 11.5 to 14.5 us
      - A1's reference ramps from 0 to VREF, A2 on with VFILT preset from VOUT
    * - PRESET falls
-     - 25
-     - 12.5 us
+     - 30
+     - 15 us
      - VFILT released
    * - READY rises
-     - 26
-     - 13 us
+     - 31
+     - 15.5 us
      -
    * - Warm wake (code valid): EN rises
      - 0
@@ -489,6 +489,7 @@ Every row that is not met stands in ``signoff/pending`` with its figure and reas
 at light load takes 7.1 to 9.4 us, because the soft enable overshoots when the gate reaches the
 pass device's threshold and only the light load discharges VOUT. The output error after
 calibration is 0.555 % at ff_105C_1v98 and 10 mA, and 17 of the 24 mismatch samples of the
-accuracy row miss 0.5 %. The search ends one LSB low on average because the DAC's HALF unit is on
-the wrong side, and its move waits for the light-load soft enable (design notes). The model's
+accuracy row miss 0.5 %. With the DAC's HALF unit on ITN and three clock cycles a search bit, the
+search ends within 0.73 LSB of the regulated null at the three corners (``trim_check``), but the
+light-load soft enable is still decaying in the function bench's window (design notes). The model's
 undershoot is 23 % from the transistors' at ss_n40C_1v62.

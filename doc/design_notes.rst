@@ -711,6 +711,9 @@ read (a second settle cycle in the logic) would cost 2.5 us of cold start. It is
 schematic but not on the extracted A1, whose wiring on ITP leaves 0.25 LSB wrong at 1 us at
 ff_105C_1v62, ss_n40C_1v62_rlow and ff_105C_1v98_rhigh. The fix is open. It has to bring ITP to
 M6's own trip level during EQ, or keep CMP near the latch threshold there, rather than resize M6.
+The search now reads 0.75 us after EQ falls, and M6 is diode-connected during EQ in calibration
+(see "Search ending below the regulated null" below, which also shows why the diode alone does not
+move the trip).
 
 Warm wake slow with high passives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -782,8 +785,8 @@ it is not in the model. The row stays pending with 23.0 %.
 
 The noise estimate of the model is 28.6 uV at tt_27C_1v80 against 28.5 uV from the noise bench.
 
-HALF on the wrong side of the trim DAC (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+HALF on the wrong side of the trim DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Writing the search into the model showed why the search settles low. During calibration HALF
 adds one Iu on ITP, so the trial of code c compares the offset with (2c - 30) Iu, and the search
@@ -801,3 +804,62 @@ reads -0.22 % (tt_27C_1v80) and -0.12 % (ff_105C_1v98) at 0.1 mA. The move waits
 light-load soft enable, since it would make the typical function row fail. The model follows the
 DAC as drawn (``half_side = 1`` in ``model/trim.py``), and the test that expects the residual
 within half an LSB stays as an expected failure.
+
+The unit is now on ITN, together with the longer search bit of the next entry, and the model and
+its test follow it (``half_side = -1``).
+
+Search ending below the regulated null
+--------------------------------------
+
+The ``trim_check`` bench compares the code that the search finds with the code that the regulated
+loop needs. It holds one core and the logic, wired as in ``birate_ldo`` but with a kit mux
+(``sky130_fd_sc_hd__mux2_1``) on every control, so both figures come from the same core and the
+same mismatch draw. The logic runs a cold start at 0.1 mA and the code is read twice after CAL has
+fallen. The mux then hands the controls to the bench, which holds the regulated state of
+``tb_ready``, and a bisection over operating points (nodeset at 1.2 V, every VOUT checked to lie
+within 10 % of it) finds the two codes on either side of 1.2 V. The null is interpolated between
+them, and ``search_error_lsb`` is the searched code less the null. One code moves VOUT by about
+1.1 mV (0.09 %).
+
+On the extracted core with no mismatch the search ended 3.1 to 4.7 LSB below the null:
+
+===========================================================  ===========  ============  ============
+Circuit                                                      tt_27C_1v80  ss_n40C_1v62  ff_105C_1v98
+===========================================================  ===========  ============  ============
+As found: HALF on ITP, ITP shorted to ITN, two cycles a bit  12 / 15.52   11 / 15.73    12 / 15.08
+HALF on ITN, M6 diode-connected, two cycles a bit            14 / 15.52   not run       14 / 15.08
+The same with three cycles a bit                             15 / 15.52   15 / 15.73    15 / 15.08
+===========================================================  ===========  ============  ============
+
+The entries are the searched code and the null. The errors are -3.52, -4.73 and -3.08 LSB as
+found, -1.52 and -1.08 LSB with the first two cures, and -0.52, -0.73 and -0.08 LSB with all three.
+
+A waveform of the search as found (tt_27C_1v80) shows where the codes went. The trials of codes 14
+and 13 carry residuals of +1 and +2 LSB and were both read as zero. At their strobes ITP stood
+10.7 and 16.6 mV below ITN, but CMP had reached only 0.62 and 0.82 V against the latch's threshold
+of 1.29 V. Three terms add up:
+
+- HALF on ITP puts each trial half an LSB high, one code on average (previous entry).
+- The comparator trips where CMP reaches the latch threshold, not where M6 balances I6. From a
+  rest near 0.53 V, CMP needs (1.29 - 0.53) V / 98 = 7.8 mV of ITP, and the DC trip at tt lies
+  8.3 mV below the equalised ITP.
+- ITP is slow. One LSB is 2 Iu = 42 nA into ITP, and the first stage settles toward 37 mV an LSB
+  (its 37 dB times the 0.52 mV LSB). The waveform's 42 mV/us for 1 LSB gives about 1 pF on ITP,
+  most of it M6's Miller capacitance, so the time constant is near 0.9 us.
+
+ITP therefore moves r x 37 mV x (1 - exp(-t / 0.9 us)) after EQ falls. At the old read, t = 0.25 us,
+that is 9.1 mV an LSB, so a residual needs about 1 LSB to pass the trip and more for CMP to swing.
+At t = 0.75 us it is 21 mV an LSB, and 0.4 LSB passes the trip. The search now takes three clock
+cycles a bit (``BIT_CYCLES`` in ``ldo_ctrl``): the trial with EQ in its first half, a cycle to
+settle, and STROBE. The cold start's READY moves from cycle 26 to cycle 31, 2.5 us later.
+
+The diode connection of M6 that the plan named as the first cure does not move the trip. A DC run
+of A1 and the DAC at tt (schematic, code 15, HALF high) put the diode level at 0.5273 V with ITN
+at 0.5280 V, while CMP reaches the latch threshold at ITP = 0.5195 V. The diode ties CMP to VGS6,
+which is no nearer the latch threshold than CMP's rest with ITP on ITN, and on the schematic at tt
+the search found 15 against a null of 15.6 with and without it. It is kept, since the distance to
+the trip then depends on M6 alone and no longer on M6's match to the mirror. It closes only while
+CAL and EQ are both high, and the core drives A1's EQ with EQ or (not bias good and not CAL), so
+the hold before bias good at a wake still shorts ITP to ITN and never diode-connects M6. The cure
+that would remove the 8.3 mV is to hold CMP at the latch threshold during EQ, for example with a
+follower from CMP to ITP, and is not built.

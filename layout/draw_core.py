@@ -463,7 +463,7 @@ def draw_trimdac(layout, kit):
     for index, bit in enumerate(["0", "1", "2", "3", "4", "h"]):
         x = 3.0 + 6.0 * index
         if bit == "h":
-            units.append(steering_unit(top, kit, x, base, ("ITP", "uh"), ("uh", "VSS"), bus, "HALF"))
+            units.append(steering_unit(top, kit, x, base, ("ITN", "uh"), ("uh", "VSS"), bus, "HALF"))
         else:
             units.append(steering_unit(top, kit, x, base, ("ITP", "u" + bit), ("u" + bit, "ITN"), bus, "T" + bit))
     for net in bus:
@@ -518,7 +518,7 @@ A1_ROWS = [
                          ("xson", "CMP", "con", "GATE", 2.5, 0.15, 2), ("xccn", "mc", "CAL", "CMP", 0.42, 0.15, 1),
                          ("xclx", "ITP", "enb", "VSS", 0.42, 0.15, 1), ("xcll", "ITRK", "enb", "VSS", 0.42, 0.15, 1),
                          ("xsfn", "VFB", "calb", "inp", 2, 0.15, 1), ("xsrn", "VREF", "CAL", "inp", 2, 0.15, 1),
-                         ("xeqn", "ITP", "EQ", "ITN", 0.42, 0.15, 1)]),
+                         ("xeqn", "ITP", "eqs", "ITN", 0.42, 0.15, 1), ("xdn", "ITP", "dio", "CMP", 0.42, 0.15, 1)]),
     # input pair in common centroid over two rows, dummies at the ends
     ("p", "tail", True, [PAIR_DUMMY] + [input_unit(name) for name in ("xm1a", "xm2a", "xm2b", "xm1b")] + [PAIR_DUMMY]),
     ("p", "tail", True, [PAIR_DUMMY] + [input_unit(name) for name in ("xm2c", "xm1c", "xm1d", "xm2d")] + [PAIR_DUMMY]),
@@ -528,8 +528,9 @@ A1_ROWS = [
      + [("xmpoff", "IB", "EN", "VIN", 0.42, 0.15, 1), ("xsfp", "VFB", "CAL", "inp", 2, 0.15, 1),
         ("xsrp", "VREF", "calb", "inp", 2, 0.15, 1)]),
     ("p", "VIN", False, bias_units("T I B T I B T I B", BIAS_NAMES)
-     + [("xeqp", "ITP", "eqb", "ITN", 0.42, 0.15, 1), ("xccp", "mc", "calb", "CMP", 0.42, 0.15, 1),
-        ("xsop", "CMP", "conb", "GATE", 5, 0.15, 2), ("xclc", "CMP", "EN", "VIN", 0.42, 0.15, 1)]),
+     + [("xeqp", "ITP", "eqsb", "ITN", 0.42, 0.15, 1), ("xccp", "mc", "calb", "CMP", 0.42, 0.15, 1),
+        ("xsop", "CMP", "conb", "GATE", 5, 0.15, 2), ("xclc", "CMP", "EN", "VIN", 0.42, 0.15, 1),
+        ("xdp", "ITP", "diob", "CMP", 0.42, 0.15, 1)]),
 ]
 # kit cells of the top row: cell, then its pins as (pin, net)
 A1_GATES = [
@@ -538,11 +539,16 @@ A1_GATES = [
     ("sky130_fd_sc_hd__inv_1", [("A", "EQ"), ("Y", "eqb")]),
     ("sky130_fd_sc_hd__nor2_1", [("B", "enb"), ("Y", "con"), ("A", "CAL")]),
     ("sky130_fd_sc_hd__inv_1", [("A", "con"), ("Y", "conb")]),
+    ("sky130_fd_sc_hd__nor2_1", [("B", "eqb"), ("Y", "dio"), ("A", "calb")]),
+    ("sky130_fd_sc_hd__inv_1", [("A", "dio"), ("Y", "diob")]),
+    ("sky130_fd_sc_hd__nor2_1", [("B", "eqb"), ("Y", "eqs"), ("A", "CAL")]),
+    ("sky130_fd_sc_hd__inv_1", [("A", "eqs"), ("Y", "eqsb")]),
 ]
 PIN_PLACES = {"sky130_fd_sc_hd__inv_1": {"A": (0.445, 1.19), "Y": (0.905, 1.85)},
               "sky130_fd_sc_hd__nor2_1": {"B": (0.26, 1.2), "Y": (0.68, 0.575), "A": (1.12, 1.2)}}
 A1_NETS = ["VIN", "VSS", "EN", "CAL", "EQ", "VFB", "VREF", "VRS", "GATE", "CMP", "IB", "ITP", "ITN", "ITRK",
-           "enb", "calb", "eqb", "con", "conb", "tail", "inp", "s6", "mc", "a3", "a4", "VCN", "mz"]
+           "enb", "calb", "eqb", "con", "conb", "tail", "inp", "s6", "mc", "a3", "a4", "VCN", "mz",
+           "dio", "diob", "eqs", "eqsb"]
 A1_PORTS = A1_NETS[:14]
 MILLER_SIDE = 35.4
 NULLING_LENGTH = 3.0

@@ -12,6 +12,7 @@ import numpy as np
 
 # ldo_ctrl's parameters and its two-flop EN synchroniser, as in the RTL
 SETTLE_CYCLES = 3
+BIT_CYCLES = 3
 PARK_CYCLES = 2
 SOFT_CYCLES = 6
 SYNC_CYCLES = 2
@@ -22,7 +23,7 @@ class Trim:
     lsb_mv: float = 0.6        # A1 input step of one code
     bits: int = 5
     memory_lsb: float = 0.0    # a residual in (0, memory_lsb] reads as Q = 0
-    half_side: int = 1         # HALF's unit on ITP (+1, as drawn) or ITN (-1)
+    half_side: int = -1        # HALF's unit on ITP (+1) or ITN (-1, as drawn)
 
     @property
     def top(self):
@@ -74,8 +75,8 @@ class Timeline:
 def cold_start(trim=Trim()):
     leave_idle = SYNC_CYCLES + 1
     first_trial = leave_idle + SETTLE_CYCLES
-    strobes = tuple(first_trial + 1 + 2 * k for k in range(trim.bits))
-    valid = first_trial + 2 * trim.bits
+    strobes = tuple(first_trial + BIT_CYCLES - 1 + BIT_CYCLES * k for k in range(trim.bits))
+    valid = first_trial + BIT_CYCLES * trim.bits
     soft_start = valid + PARK_CYCLES
     preset_off = soft_start + SOFT_CYCLES + 1
     return Timeline(strobes, valid, preset_off, preset_off + 1)
@@ -143,13 +144,13 @@ def cases():
         lines.append(case_line(decision(code) + above, memory))
 
     # EN low during the synchroniser, the search, the park phase and the soft enable
-    for offset, en_fall in ((100, 1), (300, 3), (500, 7), (37, 9), (420, 12), (250, 15),
-                            (250, 16), (333, 17), (170, 20), (90, 25)):
+    for offset, en_fall in ((100, 1), (300, 3), (500, 7), (37, 9), (420, 12), (250, 20),
+                            (250, 21), (333, 22), (170, 25), (90, 30)):
         lines.append(case_line(offset, en_fall=en_fall))
 
     # CLK stopped after an edge, and EN low mid-search before a stopped clock
-    for offset, stop in ((140, 1), (140, 2), (230, 6), (230, 7), (410, 10), (60, 15), (60, 16),
-                         (470, 17), (300, 22), (300, 25), (300, 26)):
+    for offset, stop in ((140, 1), (140, 2), (230, 6), (230, 7), (410, 10), (60, 20), (60, 21),
+                         (470, 22), (300, 27), (300, 30), (300, 31)):
         lines.append(case_line(offset, clock_stop=stop))
     lines.append(case_line(389, en_fall=11, clock_stop=8))
     lines.append(case_line(345, memory=4, en_fall=13, clock_stop=13))

@@ -1,15 +1,17 @@
 // Start-up sequencer and trim search of birate-ldo.
 //
 // A cold start (code not valid) settles A1 in calibration, then runs a successive-approximation
-// search from the MSB at two clock cycles a bit. The analog blocks are then parked (powered down)
-// for two cycles, so that they leave calibration in the same state as after a power-down, and the
-// soft enable that follows is the warm wake's. A warm wake (code valid) skips the search, and its
+// search from the MSB at three clock cycles a bit (the trial with EQ in its first half, one cycle
+// to settle, and STROBE). The analog blocks are then parked (powered down) for two cycles, so that
+// they leave calibration in the same state as after a power-down, and the soft enable that
+// follows is the warm wake's. A warm wake (code valid) skips the search, and its
 // analog part follows EN with no clock; the clock only ends PRESET and raises READY.
 // EN low clears the sequencer and READY at once and keeps the code, and the release of that clear
 // is synchronised to CLK, so a stopped clock can never leave a half-run sequence behind.
 
 module ldo_ctrl #(
     parameter int SETTLE_CYCLES = 3,
+    parameter int BIT_CYCLES    = 3,
     parameter int PARK_CYCLES   = 2,
     parameter int SOFT_CYCLES   = 6
 ) (
@@ -126,7 +128,10 @@ module ldo_ctrl #(
                 SEARCH:
                     if (trial_phase) begin
                         trial_phase <= 1'b0;
-                        strobe_flag <= 1'b1;
+                        count       <= '0;
+                        if (BIT_CYCLES == 2) strobe_flag <= 1'b1;
+                    end else if (!strobe_flag) begin
+                        if (count == COUNT_BITS'(BIT_CYCLES - 3)) strobe_flag <= 1'b1;
                     end else begin
                         strobe_flag <= 1'b0;
                         if (bit_index != 3'd0) begin

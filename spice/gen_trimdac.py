@@ -43,8 +43,10 @@ def netlist():
         lines.append(f"xsp{bit} u{bit} T{bit} ITP VSS {SWITCH}")
         lines.append(f"xsn{bit} u{bit} t{bit}b ITN VSS {SWITCH}")
     lines += [
-        "* the half unit is dumped to VSS while HALF is low so that it never stops",
-        f"xsph uh HALF ITP VSS {SWITCH}",
+        "* The half unit goes to ITN in calibration, so the trial of code c is (2c - 32) Iu and the",
+        "* search ends with its residual centred within half an LSB. It is dumped to VSS while HALF is",
+        "* low so that it never stops.",
+        f"xsnh uh HALF ITN VSS {SWITCH}",
         f"xsdh uh halfb VSS VSS {SWITCH}",
         ".ends ldo_trimdac",
     ]

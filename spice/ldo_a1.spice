@@ -7,6 +7,10 @@ xinvcal CAL VSS VSS VIN VIN calb sky130_fd_sc_hd__inv_1
 xinveq EQ VSS VSS VIN VIN eqb sky130_fd_sc_hd__inv_1
 xnorcon CAL enb VSS VSS VIN VIN con sky130_fd_sc_hd__nor2_1
 xinvcon con VSS VSS VIN VIN conb sky130_fd_sc_hd__inv_1
+xnordio calb eqb VSS VSS VIN VIN dio sky130_fd_sc_hd__nor2_1
+xinvdio dio VSS VSS VIN VIN diob sky130_fd_sc_hd__inv_1
+xnoreqs CAL eqb VSS VSS VIN VIN eqs sky130_fd_sc_hd__nor2_1
+xinveqs eqs VSS VSS VIN VIN eqsb sky130_fd_sc_hd__inv_1
 
 * bias mirror, 1 uA per unit, each unit its own instance so that each draws its own mismatch
 * w/l = 2 keeps the tail's VDS,sat near 0.1 V at ss and -40 C
@@ -88,12 +92,20 @@ xm3b a3 ITN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.6 
 xm4a a4 ITN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.6 ps=12.6
 xm4b a4 ITN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
-* first-stage equaliser
-xeqn ITP EQ ITN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xeqp ITP eqb ITN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* first-stage equaliser, ITP to ITN while EQ is high out of calibration (the hold before bias good)
+xeqn ITP eqs ITN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xeqp ITP eqsb ITN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* second stage diode-connected while CAL and EQ are both high, ITP = CMP near 0.53 V at tt
+* ITP then rests where M6 carries I6 plus the trial's residual, whatever M6's match to the mirror.
+* CMP still climbs from there to the latch threshold, about 8 mV of ITP at M6's gain of 98, which
+* the three-cycle search bit leaves time for. Minimum size, like the equaliser, for little charge
+* on ITP at release.
+xdn ITP dio CMP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdp ITP diob CMP VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * second stage, 8 uA at no load to about 40 uA at 10 mA
-* lvt and w = 16 put its trip point about 30 mV of ITP below ITN at the 8 uA of calibration,
+* lvt and w = 16 put its trip at the latch threshold 8.3 mV of ITP below ITN (tt, 8 uA of I6),
 * and VGS6 moves about 0.1 V from the trim to 10 mA, which the cascoded first stage divides
 xm6 CMP ITP s6 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 

@@ -30,7 +30,8 @@ xrbg9 rbg8 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=171
 xinvbg bgs VSS VSS VIN VIN bgb sky130_fd_sc_hd__inv_1
 xinvbg2 bgb VSS VSS VIN VIN bg sky130_fd_sc_hd__inv_1
 xorhold HOLD bgb VSS VSS VIN VIN holda sky130_fd_sc_hd__or2_1
-xoreq EQ bgb VSS VSS VIN VIN eqa sky130_fd_sc_hd__or2_1
+xnoreq bg CAL VSS VSS VIN VIN holdeq sky130_fd_sc_hd__nor2_1
+xoreq EQ holdeq VSS VSS VIN VIN eqa sky130_fd_sc_hd__or2_1
 xandss SSEN bg VSS VSS VIN VIN ssena sky130_fd_sc_hd__and2_1
 
 * wire load estimates between blocks

@@ -111,7 +111,7 @@ def test_offset_alone_is_trimmed_to_half_an_lsb():
     assert accuracy.yield_pct(errors) == 100.0
 
 
-def test_drawn_half_side_leaves_up_to_one_and_a_half_lsb():
+def test_half_on_itp_leaves_up_to_one_and_a_half_lsb():
     errors = accuracy.starts(1000, 2, 0.4, 1.5, 0.0, trim.Trim(lsb_mv=0.5, half_side=1))
     assert np.max(np.abs(errors)) <= 0.75 / 600 * 100 + 1e-9
     assert np.max(np.abs(errors)) > 0.25 / 600 * 100

@@ -59,8 +59,6 @@ def test_half_on_itp_leaves_the_residual_one_lsb_low():
     assert residual.max() <= 1.5 + 1e-9
 
 
-@pytest.mark.xfail(strict=True, reason="HALF's unit is drawn on ITP, so the residual is +0.5 to "
-                   "+1.5 LSB (trim_half_side in the pending list)")
 def test_search_residual_within_half_lsb():
     model = Trim(lsb_mv=LSB)
     offsets = np.linspace(-9.0, 9.0, 2001)
@@ -100,8 +98,8 @@ def test_memory_shifts_every_decision():
 # Timing
 def test_cold_start_timeline():
     run = trim.cold_start()
-    assert run.strobes == (7, 9, 11, 13, 15)
-    assert (run.valid, run.preset_off, run.ready) == (16, 25, 26)
+    assert run.strobes == (8, 11, 14, 17, 20)
+    assert (run.valid, run.preset_off, run.ready) == (21, 30, 31)
 
 
 def test_warm_wake_timeline():
@@ -111,8 +109,8 @@ def test_warm_wake_timeline():
 
 
 def test_code_valid_only_after_the_last_bit():
-    assert not trim.valid_after_en_fall(15)
-    assert trim.valid_after_en_fall(16)
+    assert not trim.valid_after_en_fall(20)
+    assert trim.valid_after_en_fall(21)
 
 
 # Case list
@@ -121,14 +119,14 @@ def test_case_list(tmp_path):
     assert trim.main(["cases", str(path)]) == 0
     lines = path.read_text().splitlines()
     assert lines[0].startswith("#")
-    assert lines[1] == "half_side 1"
+    assert lines[1] == "half_side -1"
     body = [line.split() for line in lines[2:-1]]
     assert lines[-1] == f"end {len(body)}"
     assert len(body) >= 32
     assert all(len(fields) == 17 for fields in body)
     assert {int(fields[4]) for fields in body} == set(range(32))
     # 1/16 LSB above code 16's decision, read low by a 1/16 LSB memory
-    assert "265 1 0 0 15 0 1 7 9 11 13 15 16 25 26 10 11" in lines
+    assert "249 1 0 0 15 0 1 8 11 14 17 20 21 30 31 10 11" in lines
 
 
 def test_case_list_needs_a_file():
