@@ -863,3 +863,15 @@ CAL and EQ are both high, and the core drives A1's EQ with EQ or (not bias good 
 the hold before bias good at a wake still shorts ITP to ITN and never diode-connects M6. The cure
 that would remove the 8.3 mV is to hold CMP at the latch threshold during EQ, for example with a
 follower from CMP to ITP, and is not built.
+
+With mismatch the search still ends low. Eight fixed-seed samples at ss_n40C_1v62 give errors of
+-1.71, -1.24, -0.80, -1.12, -0.73, -1.24, -0.93 and -2.32 LSB, and ``a1_cmp`` on the extracted A1
+still reads a residual of 0.25 LSB as zero 0.75 us after EQ at all three corners. Every
+error lies below the null, which points to the same 8 mV climb of CMP rather than to the DAC.
+The ``search_error`` row holds at the three corners and ``search_error_mismatch`` stands in the
+pending list with these figures. A fourth cycle a bit would cost another 2.5 us of cold start,
+against the 20 us limit with READY now near 16 us, so the next step is the follower above.
+
+Note that the birate-ldo specification, in its start-up calibration requirement, gives the search
+one bit per two clock cycles. The third cycle departs from that text and is listed in
+``signoff/pending`` until the comparator reads in two.

@@ -348,3 +348,64 @@ netlists and the other blocks as schematics.
        gm_p K_i, so Cc went from 4 to 2.5 pF; A2's 52 to 106 uA at 300 mV stays above the limiter.
      - ``loadstep``, extracted: overshoot 57.4, 63.5 and 44.8 mV at tt, ss and ff (limit 80).
      - closed
+
+Third reading
+-------------
+
+The review of the whole build with the drawn core (findings D1 to D7, and E1 to E5 from one reading
+of the revised plan) is covered here where it concerns the trim search. Figures are from
+``signoff sim signoff/birate-ldo.toml BENCH --corner CORNER --samples 0`` with the drawn cells
+extracted, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 26 30 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+     - Status
+   * - D3
+     - The search ends codes below the regulated null: at ff_105C_1v98 and 0.1 mA codes 12, 13
+       and 14 give 1.1959, 1.1972 and 1.1986 V, and the search found 12.
+     - high
+     - HALF's unit moved to ITN, so each trial is centred; the search takes three clock cycles a
+       bit, so Q is read 0.75 us after EQ falls instead of 0.25 us; M6 diode-connected while CAL
+       and EQ are both high. The ``trim_check`` bench and the ``search_error`` row (at most 1 LSB
+       either way) cover it.
+     - ``trim_check`` as found: searched 12, 11 and 12 against nulls of 15.52, 15.73 and 15.08,
+       errors -3.52, -4.73 and -3.08 LSB at tt, ss and ff. HALF on ITN and the diode with two
+       cycles a bit: 14 at tt and ff (-1.52 and -1.08 LSB). With three cycles a bit: 15 at each
+       corner, -0.52, -0.73 and -0.08 LSB. ``trim_check --samples 8``, ss_n40C_1v62: -1.71,
+       -1.24, -0.80, -1.12, -0.73, -1.24, -0.93 and -2.32 LSB, so five samples miss 1 LSB, every
+       error below the null. ``a1_cmp``: a positive residual of 0.05 to 0.25 LSB still reads as
+       zero at the three-cycle read at tt, ss and ff. ``function``, tt_27C_1v80: code 15 and
+       +0.798 % at 0.1 mA in the 22 to 24 us window, where VOUT is still falling from the light-load
+       soft enable (D2); a longer copy of the deck reads -0.04 % at 62 to 64 us and -0.21 % at
+       10 mA.
+     - open: met at the three corners, listed over mismatch (search_error_mismatch) and for the
+       comparator (a1_comparator_memory)
+   * - D4
+     - Load regulation is ten times its budget.
+     - high
+     - None in this change. The first stage's 37 dB sets it, and the trim does not move it.
+     - ``trim_check``, load regulation at the searched code from 0.1 to 10 mA: -0.173, -0.191
+       and -0.209 % at tt, ss and ff against 0.10 %, and -0.17 to -0.60 % over the 8 samples at
+       ss_n40C_1v62.
+     - open, listed (load_regulation)
+   * - E3
+     - Diode-connecting M6 during EQ would undo the park phase, since the hold before bias good
+       also drives A1's EQ.
+     - high
+     - A1 closes the diode switch only while CAL and EQ are both high and shorts ITP to ITN only
+       while EQ is high and CAL low. The core drives A1's EQ with EQ or (not bias good and not
+       CAL), so the hold at a wake (CAL low) shorts ITP to ITN as before, and the hold at a cold
+       start does neither.
+     - ``start`` deck with A1's gates saved, tt_27C_1v80, 0.1 mA, extracted: the diode gate
+       stays below 7 mV through the cold start's hold, pulses to 1.83 V in the search's EQ
+       windows and stays below 17 mV through the power-down and the warm wake, while the
+       ITP-ITN short closes (1.92 V) in the wake's hold. VOUT still peaks at 1.457 V after the
+       wake, which is D2. Not run at ss and ff, nor at no load.
+     - closed in the gating; the wake's overshoot stays under D2
