@@ -853,6 +853,13 @@ At t = 0.75 us it is 21 mV an LSB, and 0.4 LSB passes the trip. The search now t
 cycles a bit (``BIT_CYCLES`` in ``ldo_ctrl``): the trial with EQ in its first half, a cycle to
 settle, and STROBE. The cold start's READY moves from cycle 26 to cycle 31, 2.5 us later.
 
+The function bench now ends on code 15 at every corner and reads 0.247 % at ss_n40C_1v62 and
+0.221 % at ff_105C_1v98 (were 0.464 and 0.555 %). At tt_27C_1v80 it reads +0.798 % at 0.1 mA,
+because VOUT is still falling from the light-load soft enable in the window at 22 to 24 us (1.2223 V
+at 17 us, 1.2096 V in the window). A copy of the deck with the 10 mA ramp moved to 64 us reads
+1.1997 V at 38 to 40 us and 1.1995 V (-0.04 %) at 62 to 64 us, so the trim is right and the figure
+waits for the soft enable, as HALF's move did before.
+
 The diode connection of M6 that the plan named as the first cure does not move the trip. A DC run
 of A1 and the DAC at tt (schematic, code 15, HALF high) put the diode level at 0.5273 V with ITN
 at 0.5280 V, while CMP reaches the latch threshold at ITP = 0.5195 V. The diode ties CMP to VGS6,
@@ -870,7 +877,9 @@ still reads a residual of 0.25 LSB as zero 0.75 us after EQ at all three corners
 error lies below the null, which points to the same 8 mV climb of CMP rather than to the DAC.
 The ``search_error`` row holds at the three corners and ``search_error_mismatch`` stands in the
 pending list with these figures. A fourth cycle a bit would cost another 2.5 us of cold start,
-against the 20 us limit with READY now near 16 us, so the next step is the follower above.
+against the 20 us limit with READY now near 16 us. The next step is the follower above, or a
+cascode under CMP that a switch bypasses outside calibration, which would divide the 8.3 mV by the
+cascode's gain (an estimate, not simulated). Either changes A1 and goes to review first.
 
 Note that the birate-ldo specification, in its start-up calibration requirement, gives the search
 one bit per two clock cycles. The third cycle departs from that text and is listed in

@@ -384,7 +384,7 @@ extracted, unless the row says otherwise.
        zero at the three-cycle read at tt, ss and ff. ``function``, tt_27C_1v80: code 15 and
        +0.798 % at 0.1 mA in the 22 to 24 us window, where VOUT is still falling from the light-load
        soft enable (D2); a longer copy of the deck reads -0.04 % at 62 to 64 us and -0.21 % at
-       10 mA.
+       10 mA. ``function`` at ss and ff: code 15, 0.247 and 0.221 % (were 0.464 and 0.555 %).
      - open: met at the three corners, listed over mismatch (search_error_mismatch) and for the
        comparator (a1_comparator_memory)
    * - D4
