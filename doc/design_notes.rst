@@ -842,10 +842,11 @@ of 1.29 V. Three terms add up:
 - HALF on ITP puts each trial half an LSB high, one code on average (previous entry).
 - The comparator trips where CMP reaches the latch threshold, not where M6 balances I6. From a
   rest near 0.53 V, CMP needs (1.29 - 0.53) V / 98 = 7.8 mV of ITP, and the DC trip at tt lies
-  8.3 mV below the equalised ITP.
+  8.3 mV below the equalised ITP (schematic).
 - ITP is slow. One LSB is 2 Iu = 42 nA into ITP, and the first stage settles toward 37 mV an LSB
-  (its 37 dB times the 0.52 mV LSB). The waveform's 42 mV/us for 1 LSB gives about 1 pF on ITP,
-  most of it M6's Miller capacitance, so the time constant is near 0.9 us.
+  (its 37 dB times the 0.53 mV LSB). The waveform's 42 mV/us for 1 LSB gives about 1 pF on ITP,
+  twice the earlier estimate (M6's gate-drain capacitance times its gain is the likely rest, not
+  separated), so the time constant is near 0.9 us.
 
 ITP therefore moves r x 37 mV x (1 - exp(-t / 0.9 us)) after EQ falls. At the old read, t = 0.25 us,
 that is 9.1 mV an LSB, so a residual needs about 1 LSB to pass the trip and more for CMP to swing.

@@ -403,9 +403,9 @@ extracted, unless the row says otherwise.
        while EQ is high and CAL low. The core drives A1's EQ with EQ or (not bias good and not
        CAL), so the hold at a wake (CAL low) shorts ITP to ITN as before, and the hold at a cold
        start does neither.
-     - ``start`` deck with A1's gates saved, tt_27C_1v80, 0.1 mA, extracted: the diode gate
-       stays below 7 mV through the cold start's hold, pulses to 1.83 V in the search's EQ
-       windows and stays below 17 mV through the power-down and the warm wake, while the
-       ITP-ITN short closes (1.92 V) in the wake's hold. VOUT still peaks at 1.457 V after the
-       wake, which is D2. Not run at ss and ff, nor at no load.
+     - A copy of the ``start`` deck with A1's gates saved, 0.1 mA, extracted, at tt, ss and ff:
+       the diode gate stays below 7, 4 and 21 mV through the cold start's hold, pulses to VIN in
+       the search's EQ windows, and stays below 17, 10 and 19 mV through the power-down and the
+       warm wake, while the ITP-ITN short closes in the wake's hold. VOUT still peaks at 1.457,
+       1.604 and 1.325 V after the wake, which is D2. Not run with no load.
      - closed in the gating; the wake's overshoot stays under D2
