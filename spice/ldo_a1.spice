@@ -98,9 +98,9 @@ xeqp ITP eqsb ITN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 
 * second stage diode-connected while CAL and EQ are both high, ITP = CMP near 0.53 V at tt
 * ITP then rests where M6 carries I6 plus the trial's residual, whatever M6's match to the mirror.
-* CMP still climbs from there to the latch threshold, about 8 mV of ITP at M6's gain of 98, which
-* the three-cycle search bit leaves time for. Minimum size, like the equaliser, for little charge
-* on ITP at release.
+* CMP still climbs from there to the latch threshold, about 8 mV of ITP at M6's gain of 98, so a
+* small residual reads late (design notes). Minimum size, like the equaliser, for little charge on
+* ITP at release.
 xdn ITP dio CMP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdp ITP diob CMP VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
