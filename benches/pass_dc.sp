@@ -3,7 +3,7 @@
 vsup vin 0 {vdd}
 vg gate 0 0.8
 vo vout 0 dc 1.2 ac 1
-xdut vin 0 vin 0 0 gate vout vfb itrk ldo_pass
+xdut vin 0 vin 0 0 gate vout vfb itrk low2 low1 high1 high2 ldo_pass
 vtrk itrk 0 0.5
 vil il 0 {iload}
 .control

@@ -162,7 +162,7 @@ def samples(corner, count, seed):
     body = circuit("benches/a1_open.inc", corner.root) + """
 * a second divider, driven at 1.2 V
 vop vop 0 1.2
-xpd vin 0 vin 0 0 vin vop vfbp itrkp ldo_pass
+xpd vin 0 vin 0 0 vin vop vfbp itrkp lowp2 lowp1 highp1 highp2 ldo_pass
 vtrkp itrkp 0 0.5
 .control
 op

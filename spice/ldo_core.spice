@@ -6,10 +6,13 @@ xbias VIN VSS EN iba1 iba2 ibdac ldo_bias
 xa1 VIN VSS EN CAL eqa vfb VREF vrs gate cmp iba1 itp itn itrk ldo_a1
 xdac VIN VSS ibdac T0 T1 T2 T3 T4 HALF itp itn ldo_trimdac
 xlat VIN VSS STROBE cmp Q ldo_latch
-xa2 VIN VSS A2EN VOUT vfilt gate iba2 ldo_a2
-xfilt VIN VSS EN PRESET VOUT vfilt ldo_filter
+xa2 VIN VSS a2enf VOUT vfilt gate iba2 ldo_a2
+xfilt VIN VSS EN presetf VOUT vfilt ldo_filter
 xss VIN VSS ssena SSBYP VREF vrs ldo_softstart
-xpass VIN VSS EN holda BLEED gate VOUT vfb itrk ldo_pass
+xpass VIN VSS EN holda BLEED gate VOUT vfb itrk low2 low1 high1 high2 ldo_pass
+xwatch VIN VSS VREF iba1 low2 low1 high1 high2 holda CAL ovr ldo_watch
+xorpre PRESET ovr VSS VSS VIN VIN presetf sky130_fd_sc_hd__or2_1
+xa2en ovr A2EN VSS VSS VIN VIN a2enf sky130_fd_sc_hd__and2b_1
 
 * bias good
 * A unit of A1's bias mirror into 1.6 MOhm crosses the inverter's threshold near half of its

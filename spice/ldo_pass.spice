@@ -1,5 +1,5 @@
 * ldo_pass: pass device, feedback divider, bleed and output capacitor
-.subckt ldo_pass VIN VSS EN HOLD BLEED GATE VOUT VFB ITRK
+.subckt ldo_pass VIN VSS EN HOLD BLEED GATE VOUT VFB ITRK LOW2 LOW1 HIGH1 HIGH2
 
 * local complements
 xinvh HOLD VSS VSS VIN VIN holdb sky130_fd_sc_hd__inv_1
@@ -28,11 +28,18 @@ xmpd GATE EN VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 p
 * then carries enough for gm_p to put A2's flat path above A1's zero (loop, tt_27C_1v80: 42 degrees
 * at 12.5 uA, 55 at 22.5 uA). It also puts the VFB pole, with A1's pair of about 2 pF, near 5 MHz.
 * w = 4 um and 366 um of length per leg give twice the area of the earlier 243 kOhm legs
+* The taps next to VFB feed the slow-error detector. A tap R above VFB meets VREF at
+* VOUT = 1.2 V (1 - 2R/60k), so 300 Ohm (3.67 um) marks 1 % and 600 Ohm (7.33 um) marks 2 %.
+* Both legs are cut at the same lengths, so their end resistances cancel in VFB.
 xr1a VOUT r1a VSS sky130_fd_pr__res_high_po w=4 l=91.5
 xr1b r1a r1b VSS sky130_fd_pr__res_high_po w=4 l=91.5
 xr1c r1b r1c VSS sky130_fd_pr__res_high_po w=4 l=91.5
-xr1d r1c VFB VSS sky130_fd_pr__res_high_po w=4 l=91.5
-xr2a VFB r2a VSS sky130_fd_pr__res_high_po w=4 l=91.5
+xr1d r1c LOW2 VSS sky130_fd_pr__res_high_po w=4 l=84.17
+xr1e LOW2 LOW1 VSS sky130_fd_pr__res_high_po w=4 l=3.66
+xr1f LOW1 VFB VSS sky130_fd_pr__res_high_po w=4 l=3.67
+xr2f VFB HIGH1 VSS sky130_fd_pr__res_high_po w=4 l=3.67
+xr2e HIGH1 HIGH2 VSS sky130_fd_pr__res_high_po w=4 l=3.66
+xr2a HIGH2 r2a VSS sky130_fd_pr__res_high_po w=4 l=84.17
 xr2b r2a r2b VSS sky130_fd_pr__res_high_po w=4 l=91.5
 xr2c r2b r2c VSS sky130_fd_pr__res_high_po w=4 l=91.5
 xr2d r2c r2h VSS sky130_fd_pr__res_high_po w=4 l=91.5
@@ -55,5 +62,9 @@ xco VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=130
 cw_gate GATE VSS 20f
 cw_vout VOUT VSS 50f
 cw_vfb VFB VSS 5f
+cw_low2 LOW2 VSS 5f
+cw_low1 LOW1 VSS 5f
+cw_high1 HIGH1 VSS 5f
+cw_high2 HIGH2 VSS 5f
 cw_holdb holdb VSS 2f
 .ends ldo_pass
