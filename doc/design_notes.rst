@@ -1020,3 +1020,9 @@ cascode's gain (an estimate, not simulated). Either changes A1 and goes to revie
 Note that the birate-ldo specification, in its start-up calibration requirement, gives the search
 one bit per two clock cycles. The third cycle departs from that text and is listed in
 ``signoff/pending`` until the comparator reads in two.
+
+With the search at three cycles a bit and the slow-error detector in, the wake at tt_27C_1v80 and
+0.1 mA reads 2.02 us (start, extracted core). Twelve boost units gave 2.05 us, and a bias-good
+detector of two mirror units, which trips at about a third of A1's bias, gave 1.96 us. Neither
+went in, since the second would start the ramp before A1 can follow it at ss and -40 C (finding
+W2), and the wake stays listed with the slow corner's.
