@@ -816,9 +816,12 @@ loop needs. It holds one core and the logic, wired as in ``birate_ldo`` but with
 (``sky130_fd_sc_hd__mux2_1``) on every control, so both figures come from the same core and the
 same mismatch draw. The logic runs a cold start at 0.1 mA and the code is read twice after CAL has
 fallen. The mux then hands the controls to the bench, which holds the regulated state of
-``tb_ready``, and a bisection over operating points (nodeset at 1.2 V, every VOUT checked to lie
-within 10 % of it) finds the two codes on either side of 1.2 V. The null is interpolated between
-them, and ``search_error_lsb`` is the searched code less the null. One code moves VOUT by about
+``tb_ready``, and operating points from the searched code onward, one code at a time, find the
+two codes on either side of 1.2 V. VOUT and VFILT have a nodeset at 1.2 V, and every VOUT must lie
+within 10 % of it. A first version bisected over the whole range and, in two of 8 samples at
+ff_105C_1v98, met the state with VOUT at VIN (D1 of the review) at a far code, so it printed no
+figure there. The null is interpolated between the two codes, and ``search_error_lsb`` is the
+searched code less the null. One code moves VOUT by about
 1.1 mV (0.09 %).
 
 On the extracted core with no mismatch the search ended 3.1 to 4.7 LSB below the null:
@@ -873,7 +876,8 @@ that would remove the 8.3 mV is to hold CMP at the latch threshold during EQ, fo
 follower from CMP to ITP, and is not built.
 
 With mismatch the search still ends low. Eight fixed-seed samples at ss_n40C_1v62 give errors of
--1.71, -1.24, -0.80, -1.12, -0.73, -1.24, -0.93 and -2.32 LSB, and ``a1_cmp`` on the extracted A1
+-1.71, -1.24, -0.80, -1.12, -0.73, -1.24, -0.93 and -2.32 LSB, while the 8 samples at
+ff_105C_1v98 stay within -0.19 to -0.69 LSB. ``a1_cmp`` on the extracted A1
 still reads a residual of 0.25 LSB as zero 0.75 us after EQ at all three corners. Every
 error lies below the null, which points to the same 8 mV climb of CMP rather than to the DAC.
 The ``search_error`` row holds at the three corners and ``search_error_mismatch`` stands in the
