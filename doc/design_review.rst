@@ -381,8 +381,9 @@ extracted, unless the row says otherwise.
        corner, -0.52, -0.73 and -0.08 LSB. ``trim_check --samples 8``, ss_n40C_1v62: -1.71,
        -1.24, -0.80, -1.12, -0.73, -1.24, -0.93 and -2.32 LSB, so five samples miss 1 LSB, every
        error below the null. At ff_105C_1v98: -0.69, -0.55, -0.39, -0.43, -0.19, -0.36, -0.61
-       and -0.27 LSB (samples 3 and 4 rerun by hand from their run folders with the deck's
-       present nodeset and walk, after the first version met VOUT at VIN at a far code). ``a1_cmp``: a positive residual of 0.05 to 0.25 LSB still reads as
+       and -0.27 LSB (samples 3 and 4 rerun by hand from their run folders with VFILT's nodeset
+       added, sample 4 also with the present walk, after the first version met VOUT at VIN at a
+       far code). ``a1_cmp``: a positive residual of 0.05 to 0.25 LSB still reads as
        zero at the three-cycle read at tt, ss and ff. ``function``, tt_27C_1v80: code 15 and
        +0.798 % at 0.1 mA in the 22 to 24 us window, where VOUT is still falling from the light-load
        soft enable (D2); a longer copy of the deck reads -0.04 % at 62 to 64 us and -0.21 % at
