@@ -876,8 +876,9 @@ that would remove the 8.3 mV is to hold CMP at the latch threshold during EQ, fo
 follower from CMP to ITP, and is not built.
 
 With mismatch the search still ends low. Eight fixed-seed samples at ss_n40C_1v62 give errors of
--1.71, -1.24, -0.80, -1.12, -0.73, -1.24, -0.93 and -2.32 LSB, while the 8 samples at
-ff_105C_1v98 stay within -0.19 to -0.69 LSB. ``a1_cmp`` on the extracted A1
+-1.71, -1.24, -0.80, -1.12, -0.73, -1.24, -0.93 and -2.32 LSB, while 8 samples at
+tt_27C_1v80 give -0.04 to -1.54 LSB (two beyond 1 LSB) and 8 at ff_105C_1v98 stay within -0.19
+to -0.69 LSB. ``a1_cmp`` on the extracted A1
 still reads a residual of 0.25 LSB as zero 0.75 us after EQ at all three corners. Every
 error lies below the null, which points to the same 8 mV climb of CMP rather than to the DAC.
 The ``search_error`` row holds at the three corners and ``search_error_mismatch`` stands in the

@@ -380,7 +380,8 @@ extracted, unless the row says otherwise.
        cycles a bit: 14 at tt and ff (-1.52 and -1.08 LSB). With three cycles a bit: 15 at each
        corner, -0.52, -0.73 and -0.08 LSB. ``trim_check --samples 8``, ss_n40C_1v62: -1.71,
        -1.24, -0.80, -1.12, -0.73, -1.24, -0.93 and -2.32 LSB, so five samples miss 1 LSB, every
-       error below the null. At ff_105C_1v98: -0.69, -0.55, -0.39, -0.43, -0.19, -0.36, -0.61
+       error below the null. At tt_27C_1v80: -0.33, -1.48, -0.76, -1.54, -0.04, -0.31, -0.89
+       and -0.45 LSB, two samples beyond 1 LSB. At ff_105C_1v98: -0.69, -0.55, -0.39, -0.43, -0.19, -0.36, -0.61
        and -0.27 LSB (samples 3 and 4 rerun by hand from their run folders with VFILT's nodeset
        added, sample 4 also with the present walk, after the first version met VOUT at VIN at a
        far code). ``a1_cmp``: a positive residual of 0.05 to 0.25 LSB still reads as
