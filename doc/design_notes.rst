@@ -821,8 +821,7 @@ two codes on either side of 1.2 V. VOUT and VFILT have a nodeset at 1.2 V, and e
 within 10 % of it. A first version bisected over the whole range and, in two of 8 samples at
 ff_105C_1v98, met the state with VOUT at VIN (D1 of the review) at a far code, so it printed no
 figure there. The null is interpolated between the two codes, and ``search_error_lsb`` is the
-searched code less the null. One code moves VOUT by about
-1.1 mV (0.09 %).
+searched code less the null. One code moves VOUT by about 1.1 mV (0.09 %).
 
 On the extracted core with no mismatch the search ended 3.1 to 4.7 LSB below the null:
 
@@ -876,11 +875,11 @@ that would remove the 8.3 mV is to hold CMP at the latch threshold during EQ, fo
 follower from CMP to ITP, and is not built.
 
 With mismatch the search still ends low. Eight fixed-seed samples at ss_n40C_1v62 give errors of
--1.71, -1.24, -0.80, -1.12, -0.73, -1.24, -0.93 and -2.32 LSB, while 8 samples at
-tt_27C_1v80 give -0.04 to -1.54 LSB (two beyond 1 LSB) and 8 at ff_105C_1v98 stay within -0.19
-to -0.69 LSB. ``a1_cmp`` on the extracted A1
-still reads a residual of 0.25 LSB as zero 0.75 us after EQ at all three corners. Every
-error lies below the null, which points to the same 8 mV climb of CMP rather than to the DAC.
+-1.71, -1.24, -0.80, -1.12, -0.73, -1.24, -0.93 and -2.32 LSB, while 8 samples at tt_27C_1v80
+give -0.04 to -1.54 LSB (two beyond 1 LSB) and 8 at ff_105C_1v98 stay within -0.19 to -0.69 LSB.
+``a1_cmp`` on the extracted A1 still reads a residual of 0.25 LSB as zero 0.75 us after EQ at all
+three corners. Every error lies below the null, which points to the same 8 mV climb of CMP rather
+than to the DAC.
 The ``search_error`` row holds at the three corners and ``search_error_mismatch`` stands in the
 pending list with these figures. A fourth cycle a bit would cost another 2.5 us of cold start,
 against the 20 us limit with READY now near 16 us. The next step is the follower above, or a
