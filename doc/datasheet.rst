@@ -129,24 +129,25 @@ on the extracted core.
      - 0
      - HOLD keeps the gate at VIN, A1 settles as a comparator (CAL, HALF)
    * - Search strobes, MSB first
-     - 8, 11, 14, 17, 20
-     - 4 to 10 us
-     - Each bit set, settled two cycles and latched the next
+     - 7, 9, 11, 13, 15
+     - 3.5 to 7.5 us
+     - Each bit set, settled one cycle and latched the next
    * - Code valid, park
-     - 21
-     - 10.5 us
+     - 16
+     - 8 us
      - The analog blocks power down for two cycles
    * - Soft enable
-     - 23 to 29
-     - 11.5 to 14.5 us
-     - A1's reference ramps from 0 to VREF, A2 on with VFILT preset from VOUT
+     - 18 to 24
+     - 9 to 12 us
+     - A1's reference ramps from 0 to VREF, A2 on with VFILT preset from VOUT through 40 kOhm,
+       M6's sink limit raised
    * - PRESET falls
-     - 30
-     - 15 us
+     - 25
+     - 12.5 us
      - VFILT released
    * - READY rises
-     - 31
-     - 15.5 us
+     - 26
+     - 13 us
      -
    * - Warm wake (code valid): EN rises
      - 0
@@ -161,9 +162,9 @@ on the extracted core.
      - at once
      - READY low, sequencer cleared, trim code kept
 
-VOUT settles within 1 % in 10.3 to 13.7 us of a cold start (start bench, both loads, three
-corners). A warm wake settles in 1.55 to 1.90 us at 10 mA but takes 7.1 to 9.4 us at 0.1 mA,
-where the soft enable overshoots and only the light load discharges VOUT (see Known limits).
+VOUT settles within 1 % of its settled value in 10.4 to 11.9 us of a cold start (start bench, both
+loads, three corners, extracted core). A warm wake settles in 1.30 to 1.98 us at tt_27C_1v80 and
+ff_105C_1v98 and in 2.9 to 3.2 us at ss_n40C_1v62 (see Known limits).
 
 EN may be tied to VIN. RST_N must then stay low until VIN is in range, and while it is low the
 gate is held at VIN whatever the clock and the flops do. With a 10 us ramp of VIN, VOUT stays

@@ -12,7 +12,7 @@ import numpy as np
 
 # ldo_ctrl's parameters and its two-flop EN synchroniser, as in the RTL
 SETTLE_CYCLES = 3
-BIT_CYCLES = 3
+BIT_CYCLES = 2
 PARK_CYCLES = 2
 SOFT_CYCLES = 6
 SYNC_CYCLES = 2
@@ -144,13 +144,13 @@ def cases():
         lines.append(case_line(decision(code) + above, memory))
 
     # EN low during the synchroniser, the search, the park phase and the soft enable
-    for offset, en_fall in ((100, 1), (300, 3), (500, 7), (37, 9), (420, 12), (250, 20),
-                            (250, 21), (333, 22), (170, 25), (90, 30)):
+    for offset, en_fall in ((100, 1), (300, 3), (500, 7), (37, 9), (420, 12), (250, 15),
+                            (250, 16), (333, 17), (170, 20), (90, 25)):
         lines.append(case_line(offset, en_fall=en_fall))
 
     # CLK stopped after an edge, and EN low mid-search before a stopped clock
-    for offset, stop in ((140, 1), (140, 2), (230, 6), (230, 7), (410, 10), (60, 20), (60, 21),
-                         (470, 22), (300, 27), (300, 30), (300, 31)):
+    for offset, stop in ((140, 1), (140, 2), (230, 6), (230, 7), (410, 10), (60, 15), (60, 16),
+                         (470, 17), (300, 22), (300, 25), (300, 26)):
         lines.append(case_line(offset, clock_stop=stop))
     lines.append(case_line(389, en_fall=11, clock_stop=8))
     lines.append(case_line(345, memory=4, en_fall=13, clock_stop=13))

@@ -1,8 +1,8 @@
 // Start-up sequencer and trim search of birate-ldo.
 //
 // A cold start (code not valid) settles A1 in calibration, then runs a successive-approximation
-// search from the MSB at three clock cycles a bit (the trial with EQ in its first half, one cycle
-// to settle, and STROBE). The analog blocks are then parked (powered down) for two cycles, so that
+// search from the MSB at two clock cycles a bit (the trial with EQ in its first half, then
+// STROBE), or more with BIT_CYCLES. The analog blocks are then parked (powered down) for two cycles, so that
 // they leave calibration in the same state as after a power-down, and the soft enable that
 // follows is the warm wake's. A warm wake (code valid) skips the search, and its
 // analog part follows EN with no clock; the clock only ends PRESET and raises READY.
@@ -11,7 +11,7 @@
 
 module ldo_ctrl #(
     parameter int SETTLE_CYCLES = 3,
-    parameter int BIT_CYCLES    = 3,
+    parameter int BIT_CYCLES    = 2,
     parameter int PARK_CYCLES   = 2,
     parameter int SOFT_CYCLES   = 6
 ) (

@@ -7,12 +7,17 @@ xinvb BYP VSS VSS VIN VIN bypb sky130_fd_sc_hd__inv_1
 
 * two-section ramp, 61 kOhm and 2 pF a section, with A1's 2.6 pF of input on VRS
 * The slow start lets the gate come down to the pass device's threshold before VRS runs ahead.
-xrs0 VREF rs0 VSS sky130_fd_pr__res_high_po w=0.35 l=65
+xrs0 rin rs0 VSS sky130_fd_pr__res_high_po w=0.35 l=65
 xcs0 rs0 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xrs1 rs0 vcap VSS sky130_fd_pr__res_high_po w=0.35 l=65
 xcs vcap VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * reset to VSS while EN is low
+* The ramp is cut from VREF while it is reset, so that VREF carries no DC current. The reset alone
+* drew 10 uA through the first 61 kOhm, which dropped VREF by 9 mV behind its 1 kOhm source in
+* calibration and loaded the reference through every power-down.
+xmin VREF EN rin VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmip VREF enb rin VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrst0 rs0 enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrst vcap enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

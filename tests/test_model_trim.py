@@ -98,8 +98,8 @@ def test_memory_shifts_every_decision():
 # Timing
 def test_cold_start_timeline():
     run = trim.cold_start()
-    assert run.strobes == (8, 11, 14, 17, 20)
-    assert (run.valid, run.preset_off, run.ready) == (21, 30, 31)
+    assert run.strobes == (7, 9, 11, 13, 15)
+    assert (run.valid, run.preset_off, run.ready) == (16, 25, 26)
 
 
 def test_warm_wake_timeline():
@@ -109,8 +109,8 @@ def test_warm_wake_timeline():
 
 
 def test_code_valid_only_after_the_last_bit():
-    assert not trim.valid_after_en_fall(20)
-    assert trim.valid_after_en_fall(21)
+    assert not trim.valid_after_en_fall(15)
+    assert trim.valid_after_en_fall(16)
 
 
 # Case list
@@ -126,7 +126,7 @@ def test_case_list(tmp_path):
     assert all(len(fields) == 17 for fields in body)
     assert {int(fields[4]) for fields in body} == set(range(32))
     # 1/16 LSB above code 16's decision, read low by a 1/16 LSB memory
-    assert "249 1 0 0 15 0 1 8 11 14 17 20 21 30 31 10 11" in lines
+    assert "249 1 0 0 15 0 1 7 9 11 13 15 16 25 26 10 11" in lines
 
 
 def test_case_list_needs_a_file():
