@@ -1021,9 +1021,13 @@ against the 20 us limit with READY now near 16 us. The next step is the follower
 cascode under CMP that a switch bypasses outside calibration, which would divide the 8.3 mV by the
 cascode's gain (an estimate, not simulated). Either changes A1 and goes to review first.
 
-Note that the birate-ldo specification, in its start-up calibration requirement, gives the search
-one bit per two clock cycles. The third cycle departs from that text and is listed in
-``signoff/pending`` until the comparator reads in two.
+The birate-ldo specification, in its start-up calibration requirement, gives the search one bit
+per two clock cycles, so ``BIT_CYCLES`` is back at two and the third cycle stays a parameter of
+the RTL, not the product. With the light-load soft enable fixed and HALF on ITN, ``trim_check``
+at two cycles a bit (extracted, no mismatch) finds codes 14, 12 and 14 against nulls of 15.52,
+15.73 and 15.08, errors of -1.52, -3.73 and -1.07 LSB at tt, ss and ff, and VOUT at 0.1 mA of
+1.1983, 1.1967 and 1.1986 V. The ``search_error`` rows stand in the pending list until the
+comparator reads a small residual in one cycle.
 
 With the search at three cycles a bit and the slow-error detector in, the wake at tt_27C_1v80 and
 0.1 mA reads 2.02 us (start, extracted core). Twelve boost units gave 2.05 us, and a bias-good
