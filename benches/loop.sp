@@ -35,7 +35,7 @@ xa2 vin 0 a2en vout vfilt a iba2 ldo_a2
 xfilt vin 0 hi lo vout vfilt ldo_filter
 xss vin 0 hi hi vref vrs ldo_softstart
 xpass vin 0 hi lo lo b vout vfb itrk low2 low1 high1 high2 ldo_pass
-xwatch vin 0 vref iba1 low2 low1 high1 high2 lo lo ovr ldo_watch
+xwatch vin 0 vref iba1 low2 low1 high1 high2 lo lo lo ovr ldo_watch
 
 * probe: 0 V source from b to a, current injection into a
 vinj b a dc 0 ac 1

@@ -10,7 +10,7 @@ xa2 VIN VSS a2enf VOUT vfilt gate iba2 ldo_a2
 xfilt VIN VSS EN presetf VOUT vfilt ldo_filter
 xss VIN VSS ssena SSBYP VREF vrs ldo_softstart
 xpass VIN VSS EN holda BLEED gate VOUT vfb itrk low2 low1 high1 high2 ldo_pass
-xwatch VIN VSS VREF iba1 low2 low1 high1 high2 holda CAL ovr ldo_watch
+xwatch VIN VSS VREF iba1 low2 low1 high1 high2 holda CAL PRESET ovr ldo_watch
 xorpre PRESET ovr VSS VSS VIN VIN presetf sky130_fd_sc_hd__or2_1
 xa2en ovr A2EN VSS VSS VIN VIN a2enf sky130_fd_sc_hd__and2b_1
 

@@ -29,17 +29,18 @@ xmpd GATE EN VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 p
 * at 12.5 uA, 55 at 22.5 uA). It also puts the VFB pole, with A1's pair of about 2 pF, near 5 MHz.
 * w = 4 um and 366 um of length per leg give twice the area of the earlier 243 kOhm legs
 * The taps next to VFB feed the slow-error detector. A tap R above VFB meets VREF at
-* VOUT = 1.2 V (1 - 2R/60k), so 300 Ohm (3.67 um) marks 1 % and 600 Ohm (7.33 um) marks 2 %.
-* Both legs are cut at the same lengths, so their end resistances cancel in VFB.
+* VOUT = 1.2 V (1 - 2R/60k), so each 300 Ohm piece marks another 1 %. A piece is 82 Ohm/um
+* plus about 95 Ohm of ends, so 2.5 um (3.67 um put the limits at 1.3 and 2.6 %). Both legs are
+* cut the same way, so the ends cancel in VFB, and the long piece gives back their length.
 xr1a VOUT r1a VSS sky130_fd_pr__res_high_po w=4 l=91.5
 xr1b r1a r1b VSS sky130_fd_pr__res_high_po w=4 l=91.5
 xr1c r1b r1c VSS sky130_fd_pr__res_high_po w=4 l=91.5
-xr1d r1c LOW2 VSS sky130_fd_pr__res_high_po w=4 l=84.17
-xr1e LOW2 LOW1 VSS sky130_fd_pr__res_high_po w=4 l=3.66
-xr1f LOW1 VFB VSS sky130_fd_pr__res_high_po w=4 l=3.67
-xr2f VFB HIGH1 VSS sky130_fd_pr__res_high_po w=4 l=3.67
-xr2e HIGH1 HIGH2 VSS sky130_fd_pr__res_high_po w=4 l=3.66
-xr2a HIGH2 r2a VSS sky130_fd_pr__res_high_po w=4 l=84.17
+xr1d r1c LOW2 VSS sky130_fd_pr__res_high_po w=4 l=84.18
+xr1e LOW2 LOW1 VSS sky130_fd_pr__res_high_po w=4 l=2.5
+xr1f LOW1 VFB VSS sky130_fd_pr__res_high_po w=4 l=2.5
+xr2f VFB HIGH1 VSS sky130_fd_pr__res_high_po w=4 l=2.5
+xr2e HIGH1 HIGH2 VSS sky130_fd_pr__res_high_po w=4 l=2.5
+xr2a HIGH2 r2a VSS sky130_fd_pr__res_high_po w=4 l=84.18
 xr2b r2a r2b VSS sky130_fd_pr__res_high_po w=4 l=91.5
 xr2c r2b r2c VSS sky130_fd_pr__res_high_po w=4 l=91.5
 xr2d r2c r2h VSS sky130_fd_pr__res_high_po w=4 l=91.5

@@ -1,5 +1,5 @@
 * ldo_watch: slow-error detector that re-presets VFILT once VOUT stays off target
-.subckt ldo_watch VIN VSS VREF IB LOW2 LOW1 HIGH1 HIGH2 HOLD CAL OVR
+.subckt ldo_watch VIN VSS VREF IB LOW2 LOW1 HIGH1 HIGH2 HOLD CAL PRESET OVR
 
 * window comparators, output low while VOUT is outside the tap's limit
 * The low-side taps sit above VFB and the high-side ones below, so the high side takes its
@@ -34,8 +34,10 @@ xmdump delay out2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xmdumpin delay inside VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbset delay VSS VSS VIN VIN set sky130_fd_sc_hd__buf_1
 
-* set-reset latch, held reset in hold, power-down and calibration
-xorrst inside HOLD CAL VSS VSS VIN VIN reset sky130_fd_sc_hd__or3_1
+* set-reset latch, held reset in hold, power-down, calibration and the soft enable
+* The soft enable ramps VOUT from 0 for longer than the delay, and the override would take A2
+* off there, so the logic's own PRESET keeps the latch reset until it falls.
+xorrst inside HOLD CAL PRESET VSS VSS VIN VIN reset sky130_fd_sc_hd__or4_1
 xnorq reset setb VSS VSS VIN VIN OVR sky130_fd_sc_hd__nor2_1
 xnorqb set OVR VSS VSS VIN VIN setb sky130_fd_sc_hd__nor2_1
 
