@@ -801,3 +801,116 @@ reads -0.22 % (tt_27C_1v80) and -0.12 % (ff_105C_1v98) at 0.1 mA. The move waits
 light-load soft enable, since it would make the typical function row fail. The model follows the
 DAC as drawn (``half_side = 1`` in ``model/trim.py``), and the test that expects the residual
 within half an LSB stays as an expected failure.
+
+Slow-error detector
+-------------------
+
+A2 holds VOUT wherever VFILT sits once VFILT - VOUT passes I6 / gm_A2, so a slow error that VFILT
+has followed (a high VOUT after the soft enable, or VOUT and VFILT both near VIN) is never handed
+back to A1. ``ldo_watch`` overrides A2 on time rather than on amplitude. Once VOUT has stayed outside
+2 % for about 2 us it presets VFILT to VOUT and disables A2, so A1 alone brings VOUT back, and it
+lets go as soon as VOUT is inside 1 %. A 1 us load step leaves the 2 % band for well under 2 us and
+never trips it.
+
+The detector reads four taps cut into the divider next to VFB. A tap R above VFB meets VREF when
+VOUT = 1.2 V (1 - 2R / 60 kOhm), so 300 Ohm marks 1 % and 600 Ohm marks 2 %. At about 82 Ohm/um for
+the w = 4 res_high_po, plus about 95 Ohm of ends, that is 2.5 um for each of the two short pieces
+on either side of VFB (3.67 um first put the limits at 1.3 and 2.6 %). Both legs are cut the same
+way, so the ends cancel in VFB. An operating point at tt_27C_1v80 puts the limits at -2.01, -1.02,
++1.02 and +2.02 %. Each tap goes to a
+two-stage comparator with an lvt pfet pair (w = 8, l = 4, offset sigma near 0.9 mV against the 6 mV
+that 1 % puts on a tap) and a starved second stage, so a comparator near its trip point never draws
+more than its tail. The tails mirror A1's bias diode. The 2 % pair runs at 100 nA each and the 1 %
+pair at 300 nA, because the release must follow VOUT through the band at 0.4 V/us. The set delay is
+0.96 MOhm (four 258 um res_high_po segments) into 3 pF (two 27.2 um cap_mim_m3_1), tau = 2.9 us,
+and the kit buffer trips at half of VIN, 0.69 tau = 2.0 us after VOUT leaves 2 %. An nfet empties
+the capacitor whenever VOUT is inside 2 % or inside 1 %, so a train of steps never adds up to a
+trip. A kit NOR latch holds the override. HOLD (which includes the core's not-bias-good), CAL and
+PRESET keep it reset, so it never acts in power-down, during calibration or in the soft enable.
+
+The detector draws 0.78 uA at tt_27C_1v80 (operating point of the regulated core with no load).
+In the loadstep bench at ss_n40C_1v62, where VOUT falls 57 mV, the low 2 % comparator never
+reports outside and the delay node stays below 0.1 mV, because the step leaves the band for less
+than 1 us and the 100 nA stage is slower than that.
+
+The ``recover`` bench starts VOUT and VFILT off target by ``.ic`` in the regulated state (code 16,
+as the loadstep bench), with the detector's delay and latch started empty. The operating point
+with VOUT held would otherwise charge the delay, and the override would start at once. It runs
+40 us and prints the time until VOUT stays within 1 % of the mean of the last 5 us, but only if
+that window spans 1 mV or less and lies within 2 % of 1.2 V, so the state at VIN cannot pass.
+
+Results of ``recover`` on the extracted A1, A2, filter and DAC, in us (a dash is a run that never
+came back, so no figure):
+
+===============  =======  ===========================  ===========================
+Corner           Load     Before (0.6, 1.4, 1.6, top)  With ldo_watch
+===============  =======  ===========================  ===========================
+tt_27C_1v80      none     -, -, -, -                   7.52, 5.34, 7.30, 8.96
+tt_27C_1v80      0.1 mA   -, -, -, -                   6.82, 3.10, 3.54, 3.80
+ss_n40C_1v62     none     -, -, -, -                   8.63, 7.93, 10.28, 10.28
+ss_n40C_1v62     0.1 mA   -, -, -, -                   7.36, 3.86, 4.54, 4.54
+ff_105C_1v98     none     11.6, -, -, -                7.50, 4.66, 7.21, 9.19
+ff_105C_1v98     0.1 mA   26.5, -, -, -                6.08, 2.45, 2.81, 3.26
+===============  =======  ===========================  ===========================
+
+The top start is VIN - 20 mV, which is 1.60 V at ss_n40C_1v62, the same as the 1.6 V start. Before
+the detector, the runs that did not come back were still drifting at 7 to 220 mV over the last
+5 us, except at ff_105C_1v98, where VOUT sat at VIN (1.977 V with no load, 1.962 V at 0.1 mA).
+
+Comparator pair off at ss and -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first detector used regular pfets in its input pairs. At ss_n40C_1v62 their threshold is near
+1 V, so with 0.6 V on the gates and 1.62 V on the tail they barely conducted, the tails sat 3 mV
+below VIN and no comparator moved while VOUT swept through the window. The pairs are now lvt with
+the body on the tail, as in A1.
+
+Preset held until VOUT has settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan releases the override only inside 0.5 %. With VFILT preset A2 has no zero, and at no
+load the core then ran a relaxation cycle of 161 mV (tt_27C_1v80) that never stayed inside 0.5 %,
+so the override never let go. A release delay of 0.1 us (to skip the fast crossings) left the
+same cycle at 0.1 mA with A2 disabled, 764 mV. The release is now the first entry into the 1 %
+band, with no delay. VFILT is then at most 1 % plus the preset's lag off, and A2's pull from
+12 mV (about 4 uA at tt) stays below I6, so A1 keeps the last word while VFILT relaxes.
+
+VOUT at VIN with VFILT preset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Presetting VFILT alone did not free the state at VIN at ff_105C_1v98. With both inputs near
+1.98 V, A2 sinks 18.3 uA from the gate, and A1's I6 sources only 12 uA, so the gate stayed at
+1.45 V and VOUT at 1.977 V with the override on. The override now also takes A2's enable low (a
+kit and2b gate in ldo_core), and A1 alone pulls the gate to VIN.
+
+Comparator tails above their W/L
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Tails of w = 1, l = 4 were meant to carry an eighth of A1's 1 uA unit (w = 8, l = 4) but carried
+300 nA each, and the detector drew 1.19 uA. The 2 % pair now has l = 12 (95 nA). With every tail at
+l = 12 the release came about 0.1 V late at ss_n40C_1v62 (VFILT left at 1.08 V) and the 0.1 mA
+recovery took 12.6 to 16.8 us there, so the 1 % pair stays at l = 4.
+
+Set held over the release
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slow 2 % comparators still read outside for a few hundred ns after VOUT had fallen through
+the 1 % band, so the latch was reset and set again by the same delay and disabled A2 into the
+undershoot that followed (7.8 us at ss_n40C_1v62, 0.1 mA, from 1.6 V). The 1 % band now also
+empties the delay, and that case reads 4.57 us.
+
+Recovery from a low VOUT at 0.1 mA (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From 0.6 V at 0.1 mA the core takes 6.86, 7.40 and 6.12 us at tt, ss and ff, against 5 us. The
+operating point with VOUT held at 0.6 V leaves the gate near 0.36 V and A1 wound up, so VOUT
+overshoots to about 1.8 V within 0.3 us of the release. A2, with VFILT still near 0.65 V, then
+drags VOUT back below target, and the detector needs its 2 us before A1 can bring it back through
+a second wind-up. The cure is A1's, not the detector's: the ITP clamp named for the light-load
+soft enable keeps A1 from winding up. The high starts (1.4, 1.6 V and VIN - 20 mV) meet 5 us at
+every corner.
+
+The detector also acts after READY in the start bench, since PRESET's fall lets it run. At
+tt_27C_1v80 and 0.1 mA, VOUT is 1.237 V 1 us after READY, and the override brings it to 1.196 V
+about 18 us after EN (cold) and 9 us after the wake. The bench then reads 16.7 us for the cold
+start and 8.66 us for the wake, both against that settled value.

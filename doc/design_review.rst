@@ -348,3 +348,48 @@ netlists and the other blocks as schematics.
        gm_p K_i, so Cc went from 4 to 2.5 pF; A2's 52 to 106 uA at 300 mV stays above the limiter.
      - ``loadstep``, extracted: overshoot 57.4, 63.5 and 44.8 mV at tt, ss and ff (limit 80).
      - closed
+
+Third reading
+-------------
+
+Rows from the review of the whole build with the drawn core. Runs are on the extracted A1, A2,
+filter and DAC, with the rest as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 26 30 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+     - Status
+   * - D1
+     - A2 holds VOUT on an off-target VFILT, and a second state sits at VIN. With VOUT and VFILT
+       started together off target in the regulated state, VOUT follows VFILT as it relaxes, and at
+       ff_105C_1v98 it stays at VIN.
+     - high
+     - A slow-error detector (``ldo_watch``) on four divider taps. Once VOUT has stayed outside 2 %
+       for 2 us it presets VFILT to VOUT and disables A2, and it lets go when VOUT enters 1 %.
+       A1 alone pulls the gate to VIN, so the state at VIN is left even though A2 still sinks
+       18 uA with both inputs near VIN (A2's own rule stays open).
+     - ``recover`` at 0.6, 1.4, 1.6 V and VIN - 20 mV, no load and 0.1 mA, three corners. Before:
+       22 of 24 runs never came back within 40 us, and ff_105C_1v98 from 0.6 V read 11.6 us (no
+       load) and 26.5 us (0.1 mA). After: every run comes back, 4.66 to 10.28 us with no load
+       (limit 20) and 2.45 to 4.54 us at 0.1 mA from the high starts (limit 5). From 0.6 V at
+       0.1 mA it takes 6.82, 7.36 and 6.08 us at tt, ss and ff, from A1's wind-up.
+     - open at 0.1 mA from 0.6 V, listed (recover_light)
+   * - E1
+     - A window on VOUT's amplitude cannot both pass a load step and clear a slow error.
+     - high
+     - The detector acts on time (a 2.9 us RC delay tripping at 2.0 us) and draws 0.78 uA. It
+       releases at 1 % rather than 0.5 %, because with VFILT preset the core runs a relaxation
+       cycle (161 mV at tt_27C_1v80 with no load) that never stays inside 0.5 %. A2's pull from a
+       1 % VFILT error stays below I6.
+     - ``loadstep``, three corners, with the detector: undershoot 46.4, 57.3 and 31.7 mV and
+       overshoot 57.6, 63.6 and 44.9 mV at tt, ss and ff (46.1 and 57.4 mV at tt, 56.7 and
+       63.5 mV at ss before). At ss_n40C_1v62 the low 2 % comparator never reports outside. ``loop``
+       at tt_27C_1v80: 32.7 deg with no load and 58.1 deg at 0.1 mA (33.3 and 57.8 before).
+       ``iq`` at tt_27C_1v80: see the quiescent row.
+     - closed

@@ -56,6 +56,8 @@ reason for every row not met.
 | Routed logic: violations (0), slack at slow and fast corners, 5 % derate (0 ns) | 0, 0.591 ns, 0.113 ns | | flow | met |
 | Phase margin with no external load (own row, 30 deg) | 33.3 deg | 32.4 deg at ss_n40C_1v62 | loop | met |
 | Gain margin, no load to 10 mA (own row, 10 dB) | 12.6 dB | 10.7 dB at ff_105C_1v98, 6 mA | loop | met |
+| Back within 1 % after VOUT and VFILT start off target, 0.1 mA (own row, 5 us) | 3.10 to 6.82 us | 7.36 us at ss_n40C_1v62 from 0.6 V (extracted A1, A2, filter and DAC) | recover | pending |
+| Back within 1 % after VOUT and VFILT start off target, no load (own row, 20 us) | 5.34 to 8.96 us | 10.28 us at ss_n40C_1v62 from 1.6 V (extracted A1, A2, filter and DAC) | recover | met |
 | Supply rejection at 100 kHz, 10 mA (stretch, 25 dB) | 26.0 dB | 16.9 dB at ss_n40C_1v62 | psrr | missed, stretch |
 | Power-down current at 27 C (stretch, 1 uA) | 0.010 uA | | pd | met, stretch |
 | Model: share of 1000 starts within 0.5 % after trim (information) | 100 % | 100 % | model | information |
