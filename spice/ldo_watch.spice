@@ -1,12 +1,11 @@
-* ldo_watch: slow-error detector that re-presets VFILT once VOUT stays off target
+* ldo_watch: slow-error detector, asserting OVR once VOUT stays off target
 .subckt ldo_watch VIN VSS VREF IB LOW2 LOW1 HIGH1 HIGH2 HOLD CAL PRESET OVR
 
 * window comparators, output low while VOUT is outside the tap's limit
 * The low-side taps sit above VFB and the high-side ones below, so the high side takes its
 * inputs the other way round.
 * The 1 % pair runs at three times the current of the 2 % pair because the release must follow
-* VOUT through the band at 0.4 V/us, where the 50 nA stages of the first cut let go 0.1 V late
-* at ss_n40C_1v62.
+* VOUT through the band at 0.4 V/us, and 50 nA stages let go about 0.1 V late at ss_n40C_1v62.
 xcl2 VIN VSS IB HOLD holdb VREF LOW2 outl2 ldo_watch_cmp length=12
 xcl1 VIN VSS IB HOLD holdb VREF LOW1 outl1 ldo_watch_cmp length=4
 xch1 VIN VSS IB HOLD holdb HIGH1 VREF outh1 ldo_watch_cmp length=4
