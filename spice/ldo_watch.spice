@@ -1,12 +1,11 @@
-* ldo_watch: slow-error detector that re-presets VFILT once VOUT stays off target
-.subckt ldo_watch VIN VSS VREF IB LOW2 LOW1 HIGH1 HIGH2 HOLD CAL OVR
+* ldo_watch: slow-error detector, asserting OVR once VOUT stays off target
+.subckt ldo_watch VIN VSS VREF IB LOW2 LOW1 HIGH1 HIGH2 HOLD CAL PRESET OVR
 
 * window comparators, output low while VOUT is outside the tap's limit
 * The low-side taps sit above VFB and the high-side ones below, so the high side takes its
 * inputs the other way round.
 * The 1 % pair runs at three times the current of the 2 % pair because the release must follow
-* VOUT through the band at 0.4 V/us, where the 50 nA stages of the first cut let go 0.1 V late
-* at ss_n40C_1v62.
+* VOUT through the band at 0.4 V/us, and 50 nA stages let go about 0.1 V late at ss_n40C_1v62.
 xcl2 VIN VSS IB HOLD holdb VREF LOW2 outl2 ldo_watch_cmp length=12
 xcl1 VIN VSS IB HOLD holdb VREF LOW1 outl1 ldo_watch_cmp length=4
 xch1 VIN VSS IB HOLD holdb HIGH1 VREF outh1 ldo_watch_cmp length=4
@@ -34,8 +33,10 @@ xmdump delay out2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xmdumpin delay inside VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbset delay VSS VSS VIN VIN set sky130_fd_sc_hd__buf_1
 
-* set-reset latch, held reset in hold, power-down and calibration
-xorrst inside HOLD CAL VSS VSS VIN VIN reset sky130_fd_sc_hd__or3_1
+* set-reset latch, held reset in hold, power-down, calibration and the soft enable
+* The soft enable ramps VOUT from 0 for longer than the delay, and the override would take A2
+* off there, so the logic's own PRESET keeps the latch reset until it falls.
+xorrst inside HOLD CAL PRESET VSS VSS VIN VIN reset sky130_fd_sc_hd__or4_1
 xnorq reset setb VSS VSS VIN VIN OVR sky130_fd_sc_hd__nor2_1
 xnorqb set OVR VSS VSS VIN VIN setb sky130_fd_sc_hd__nor2_1
 
