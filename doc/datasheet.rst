@@ -20,7 +20,8 @@ Block diagram
          │                                                     ldo_pass  │
    VFB ──┴─[CAL: VREF]──> + ldo_a1 ──[iso]──┬── GATE ──> pfet 1000/0.15 ─┴── VOUT (236 pF MIM)
    VREF ─> ldo_softstart ─ VRS ──> -         │                │ 30 k + 30 k divider ── VFB
-          ldo_trimdac ═ ITP/ITN ═> A1        │                └ replica: I6 and the sink limit
+          ldo_trimdac ═ ITP/ITN ═> A1        │                ├ replica: I6 and the sink limit
+                                             │                └ taps at ±1, ±2 % ──> ldo_watch ─> PRESET, A2 off
               ▲ T[4:0], HALF     A1 CMP ──> ldo_latch ── Q ──┐
               │                              │               │
      ldo_ctrl <── CLK, EN, RST_N ────────────┼───────────────┘
@@ -165,6 +166,14 @@ on the extracted core.
 VOUT settles within 1 % of its settled value in 10.4 to 11.9 us of a cold start (start bench, both
 loads, three corners, extracted core). A warm wake settles in 1.30 to 1.98 us at tt_27C_1v80 and
 ff_105C_1v98 and in 2.9 to 3.2 us at ss_n40C_1v62 (see Known limits).
+
+Through the soft enable VFILT follows VOUT through 40 kOhm, so A2 keeps its zero, and A1's sink
+limit is raised from about 30 to 270 uA, so A1 does not wind up while the gate comes down to the
+pass device's threshold. Once READY is high, a slow-error detector (``ldo_watch``) watches the
+divider's taps at 1 and 2 % either side of 1.2 V. If VOUT stays outside 2 % for about 2 us, it
+presets VFILT to VOUT and disables A2, so A1 alone brings VOUT back, and it lets go inside 1 %. A
+1 us load step never trips it. It is held off in power-down, calibration and the soft enable, and
+draws about 0.8 uA.
 
 EN may be tied to VIN. RST_N must then stay low until VIN is in range, and while it is low the
 gate is held at VIN whatever the clock and the flops do. With a 10 us ramp of VIN, VOUT stays

@@ -471,8 +471,10 @@ simulated from their extracted netlists and the other blocks as schematics.
        +0.798 % at 0.1 mA in the 22 to 24 us window, where VOUT is still falling from the light-load
        soft enable (D2); a longer copy of the deck reads -0.04 % at 62 to 64 us and -0.21 % at
        10 mA. ``function`` at ss and ff: code 15, 0.247 and 0.221 % (were 0.464 and 0.555 %).
-     - open: met at the three corners, listed over mismatch (search_error_mismatch) and for the
-       comparator (a1_comparator_memory)
+       The search is back at two cycles a bit, as the specification's calibration asks, with
+       HALF on ITN and the diode kept: ``trim_check`` reads 14, 12 and 14 against nulls of 15.52,
+       15.73 and 15.08 (-1.52, -3.73 and -1.07 LSB) at tt, ss and ff.
+     - open, listed (search_error, search_error_mismatch, a1_comparator_memory)
    * - D4
      - Load regulation is ten times its budget.
      - high

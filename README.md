@@ -14,7 +14,8 @@ ngspice through d_cosim and Verilator.
        │                                                      ldo_pass  │
  VFB ──┴─[CAL: VREF]──> + ldo_a1 ──[iso]──┬── GATE ──> pfet 1000/0.15 ─┴── VOUT (236 pF MIM)
  VREF ─> ldo_softstart ─ VRS ──> -         │                │ R1 = R2 = 30 k ── VFB (20 uA)
-        ldo_trimdac ═ ITP/ITN ═> A1        │                └ bleed 1 mA (search and park)
+        ldo_trimdac ═ ITP/ITN ═> A1        │                ├ bleed 1 mA (search and park)
+                                           │                └ taps at ±1, ±2 % ──> ldo_watch ─> PRESET, A2 off
             ▲ T[4:0], HALF     A1 CMP ──> ldo_latch ── Q ──┐
             │                              │               │
    ldo_ctrl (d_cosim) <── CLK, EN, RST_N ──┼───────────────┘
