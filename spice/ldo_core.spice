@@ -14,6 +14,14 @@ xwatch VIN VSS VREF iba1 low2 low1 high1 high2 holda CAL PRESET ovr ldo_watch
 xorpre PRESET ovr VSS VSS VIN VIN presetf sky130_fd_sc_hd__or2_1
 xa2en ovr A2EN VSS VSS VIN VIN a2enf sky130_fd_sc_hd__and2b_1
 
+* override preset
+* The filter's own preset runs through 40 kOhm for the soft enable, which left VFILT 0.1 V behind
+* a VOUT falling at 0.4 V/us when the override let go, and A2 then pulled VOUT out of the band
+* again. The override ties VFILT to VOUT directly (lvt, as the filter's preset switch).
+xinvovr ovr VSS VSS VIN VIN ovrb sky130_fd_sc_hd__inv_1
+xmovn VOUT ovr vfilt VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmovp VOUT ovrb vfilt VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6
+
 * bias good
 * A unit of A1's bias mirror into 1.6 MOhm crosses the inverter's threshold near half of its
 * 1 uA, once IB has come down from VIN. Until then the gate is held, A1's first stage is
