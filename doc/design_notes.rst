@@ -1149,3 +1149,14 @@ tt_27C_1v80 and 0.1 mA, VOUT is 1.237 V 1 us after READY, and the override bring
 about 18 us after EN (cold) and 9 us after the wake. The bench then reads 16.7 us for the cold
 start and 8.66 us for the wake, both against that settled value. Those runs predate the
 light-load soft enable's fix, after which VOUT settles inside 1 % before READY.
+
+Override released onto a lagging VFILT
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the soft enable's preset resistor went to 40 kOhm, the override's preset, which shared that
+path, left VFILT about 0.25 us behind VOUT. At 0.1 mA VOUT falls at about 0.4 V/us, so VFILT was
+still 0.1 V high when VOUT entered the 1 % band and the override let go, and A2 pulled VOUT back
+out of the band. The whole run read 9.2 to 12.3 us from the high starts at tt_27C_1v80 and 11.0 us
+at ss_n40C_1v62 (recover, 0.1 mA), against 2.5 to 4.5 us before the change. The override now ties
+VFILT to VOUT through an lvt transmission gate of its own in ``ldo_core``, beside the filter, and
+the high starts at tt read 3.0 to 3.7 us again (7.7 us from 0.6 V).
