@@ -187,7 +187,7 @@ Figures
 
 Every figure of the specification, with the least, typical and greatest value over the three
 corners (and over the loads and mismatch samples that a row runs), its limit and its source, from
-the whole ``signoff run signoff/birate-ldo.toml`` of ``.ci/run`` in a fresh clone (2026-12-24). The
+the whole ``signoff run signoff/birate-ldo.toml`` of ``.ci/run`` in a fresh clone (2026-12-25). The
 typical column is the worst value at tt_27C_1v80. "Extracted core" means the benches simulated
 the extracted netlists of the drawn blocks (A1, A2, the filter and the DAC) with the pass device,
 the output capacitor and the other blocks from their schematics. "Model" figures come from the
@@ -209,65 +209,65 @@ devices are silent in transient.
      - Unit
      - Source
    * - Whole IP: \|VOUT - 1.2 V\| after the logic's calibration, 0.1 and 10 mA, typical
-     - 0.483
-     - 0.483
-     - 0.483
+     - 0.311
+     - 0.311
+     - 0.311
      - ≤ 0.5
      - %
      - extracted core
    * - Whole IP: \|VOUT - 1.2 V\| after the logic's calibration, 0.1 and 10 mA, every corner
-     - 0.464
-     - 0.483
-     - 0.555
+     - 0.311
+     - 0.311
+     - 0.389
      - ≤ 0.5
      - %
      - extracted core
    * - Output within 0.5% of 1.2 V after calibration, 0.1 to 10 mA, every corner and mismatch sample
-     - 0.387
-     - 4.85
-     - 14.9
+     - not run
+     - 
+     - 
      - ≤ 0.5
      - %
      - extracted core
    * - Undershoot, 0.5 to 10 mA load step with 1 us edges
-     - 31.5
-     - 46.0
-     - 56.7
+     - 31.8
+     - 46.4
+     - 57.3
      - ≤ 80
      - mV
      - extracted core
    * - Overshoot, 10 to 0.5 mA load step with 1 us edges
-     - 44.8
-     - 57.4
-     - 63.5
+     - 45.1
+     - 57.6
+     - 63.7
      - ≤ 80
      - mV
      - extracted core
    * - Loop phase margin at 0.1, 1 and 10 mA
      - 49.3
-     - 57.8
-     - 96.2
+     - 58.1
+     - 97.0
      - ≥ 45
      - deg
      - extracted core
    * - Cold start with calibration, to within 1% of the final output
-     - 10.3
-     - 12.9
-     - 13.7
+     - 10.1
+     - 11.3
+     - 12.0
      - ≤ 20
      - us
      - extracted core
    * - Warm wake from power-down with the code kept, to within 1% of the final output
-     - 1.55
-     - 8.67
-     - 9.35
+     - 1.32
+     - 2.02
+     - 3.22
      - ≤ 2
      - us
      - extracted core
    * - Quiescent current from VIN, no load, clock stopped
-     - 74.1
-     - 74.1
-     - 74.1
+     - 75.7
+     - 75.7
+     - 75.7
      - ≤ 80
      - uA
      - extracted core
@@ -286,9 +286,9 @@ devices are silent in transient.
      - us
      - extracted core
    * - Model undershoot against the transistors, \|model - transistors\| / transistors
-     - 8.19
-     - 8.19
-     - 23.0
+     - 9.14
+     - 9.14
+     - 23.9
      - ≤ 20
      - %
      - model
@@ -321,16 +321,16 @@ devices are silent in transient.
      - 
      - routed logic
    * - Routed logic: worst setup or hold slack at the slow corner, 5% derate
-     - 0.591
-     - 0.591
-     - 0.591
+     - 0.603
+     - 0.603
+     - 0.603
      - ≥ 0
      - ns
      - routed logic
    * - Routed logic: worst setup or hold slack at the fast corner, 5% derate
-     - 0.113
-     - 0.113
-     - 0.113
+     - 0.118
+     - 0.118
+     - 0.118
      - ≥ 0
      - ns
      - routed logic
@@ -342,23 +342,23 @@ devices are silent in transient.
      - dB
      - extracted core
    * - Power-down current from VIN at 27 C
-     - 0.00971
-     - 0.00971
-     - 0.00971
+     - 0.0101
+     - 0.0101
+     - 0.0101
      - ≤ 1 (stretch)
      - uA
      - extracted core
    * - A1 input offset before trim, sigma over mismatch samples (information)
-     - 1.43
-     - 1.43
-     - 1.43
+     - 1.56
+     - 1.56
+     - 1.56
      - none (stretch)
      - mV
      - extracted core
    * - Trim DAC half range, referred to A1's input (smallest over corners)
      - 6.80
-     - 8.10
-     - 9.08
+     - 8.12
+     - 9.15
      - ≥ 0 (stretch)
      - mV
      - extracted core
@@ -377,35 +377,82 @@ devices are silent in transient.
      - %
      - model
    * - Warm wake to 1% with VFILT leaked to 0.25 V through power-down, as after a long power-down at 105 C
-     - 1.55
-     - 8.67
-     - 9.35
+     - 1.32
+     - 2.03
+     - 3.23
      - ≤ 2
      - us
      - extracted core
    * - Undershoot of a 0.5 to 10 mA step with a 1 us edge straight after a warm wake's READY, clock stopped
-     - 31.8
-     - 48.7
-     - 55.9
+     - 30.8
+     - 44.9
+     - 55.7
      - ≤ 80
      - mV
      - extracted core
    * - Loop phase margin with no external load (the divider's 20 uA only)
-     - 32.4
-     - 33.3
-     - 36.1
+     - 32.5
+     - 32.8
+     - 35.9
      - ≥ 30
      - deg
      - extracted core
    * - Loop gain margin over the load sweep, no load to 10 mA
      - 10.7
      - 12.6
-     - 47.5
+     - 47.3
      - ≥ 10
      - dB
      - extracted core
+   * - VOUT's peak while VIN ramps from 0 in 10 us with EN tied to VIN and until the search ends, no load to 10 mA
+     - 0.000119
+     - 0.0098
+     - 0.585
+     - ≤ 1.26
+     - V
+     - extracted core
+   * - VOUT's peak from the start of a 10 us VIN ramp with EN tied to VIN up to READY, no load to 10 mA
+     - 1.20
+     - 1.25
+     - 1.36
+     - ≤ 1.26
+     - V
+     - extracted core
+   * - Code found by the whole IP's search against the code that nulls VOUT in the regulated state at 0.1 mA
+     - -3.73
+     - -1.52
+     - -1.07
+     - ≥ -1, ≤ 1
+     - LSB
+     - extracted core
+   * - The search error over 8 fixed-seed mismatch samples
+     - -7.43
+     - 
+     - -1.97
+     - ≥ -1, ≤ 1
+     - LSB
+     - extracted core
+   * - Back within 1% of the final output after VOUT and VFILT start off target in the regulated state, 0.1 mA
+     - 2.39
+     - 7.70
+     - 8.64
+     - ≤ 5
+     - us
+     - extracted core
+   * - Back within 1% of the final output after VOUT and VFILT start off target in the regulated state, no external load
+     - 4.69
+     - 8.92
+     - 10.1
+     - ≤ 20
+     - us
+     - extracted core
 
 .. figures-end
+
+The accuracy row reads "not run" above because one of its 24 runs, ss_n40C_1v62 sample 3, printed
+no figure: its 0.1 mA window moved by 9.5 mV (code 16, +0.22 % on average), and the bench prints
+no error from a window that moves by more than 1 mV. The other 23 samples read 0.257 to 0.594 %
+(0.270 to 0.525 % at tt_27C_1v80), and four of them exceed 0.5 %.
 
 Main curves
 -----------
@@ -494,7 +541,7 @@ Logic
 ldo_ctrl is synthesised and routed by the stock OpenROAD flow for sky130hd (``make flow``) on a
 60 um square die, and timed one corner at a time with the routed parasitics and a 5 % derate. The
 flow reports no routing, antenna, slew, capacitance or KLayout DRC violation. The worst slack is
-0.591 ns at the slow corner and 0.113 ns at the fast corner, both on hold paths; setup has 147 ns
+0.603 ns at the slow corner and 0.118 ns at the fast corner, both on hold paths; setup has 147 ns
 and more at the 500 ns clock. The testbench against the trim model runs 91 cases (every code,
 both ends of the range, comparator memory, EN falling at every phase and a stopped clock) with no
 failure, and the reset test in Icarus finds no unknown output.
@@ -502,13 +549,13 @@ failure, and the reset test in Icarus finds no unknown output.
 Known limits
 ------------
 
-Every row that is not met stands in ``signoff/pending`` with its figure and reason. A warm wake
-at light load takes 7.1 to 9.4 us, because the soft enable overshoots when the gate reaches the
-pass device's threshold and only the light load discharges VOUT. The same overshoot takes VOUT
-to 1.59 V at ss_n40C_1v62 and 0.1 mA at a cold start, and so at a power-up with EN tied to VIN.
-The output error after
-calibration is 0.555 % at ff_105C_1v98 and 10 mA, and 17 of the 24 mismatch samples of the
-accuracy row miss 0.5 %. With the DAC's HALF unit on ITN and three clock cycles a search bit, the
-search ends within 0.73 LSB of the regulated null at the three corners (``trim_check``), but the
-light-load soft enable is still decaying in the function bench's window (design notes). The model's
-undershoot is 23 % from the transistors' at ss_n40C_1v62.
+Every row that is not met stands in ``signoff/pending`` with its figure and reason. The warm
+wake takes 2.0 us at tt_27C_1v80 and 0.1 mA and up to 3.2 us at ss_n40C_1v62, where the bias and
+the cold pass device's threshold leave the soft-start ramp running ahead of VOUT. The same
+catch-up makes the soft enable ring for about 0.4 us at ss_n40C_1v62 and 10 mA, with VOUT up to
+1.36 V at a cold start or power-up. At two clock cycles a bit the search ends 1 to 4 LSB below the
+regulated null (up to 7 LSB over mismatch at ss_n40C_1v62), because A1's comparator reads a small
+residual late, and with the 0.2 % of load regulation that leaves 5 of the 24 mismatch samples of
+the accuracy row between 0.52 and 0.59 %. From VOUT held at 0.6 V at 0.1 mA, A1 winds up and the
+output takes more than the 5 us of the recovery row to come back. The model's undershoot is 24 %
+from the transistors' at ss_n40C_1v62.

@@ -510,7 +510,10 @@ simulated from their extracted netlists and the other blocks as schematics.
        22 of 24 runs never came back within 40 us, and ff_105C_1v98 from 0.6 V read 11.6 us (no
        load) and 26.5 us (0.1 mA). After: every run comes back, 4.66 to 10.28 us with no load
        (limit 20) and 2.45 to 4.54 us at 0.1 mA from the high starts (limit 5). From 0.6 V at
-       0.1 mA it takes 6.82, 7.36 and 6.08 us at tt, ss and ff, from A1's wind-up.
+       0.1 mA it takes 6.82, 7.36 and 6.08 us at tt, ss and ff, from A1's wind-up. With the soft
+       enable's 40 kOhm preset the override now presets VFILT through a switch of its own. The
+       whole run then reads 5.30 to 10.1 us with no load, 2.39 to 4.44 us at 0.1 mA from 1.4 V and
+       above, and 7.70, 8.64 and 6.65 us from 0.6 V at tt, ss and ff.
      - open at 0.1 mA from 0.6 V, listed (recover_light)
    * - E1
      - A window on VOUT's amplitude cannot both pass a load step and clear a slow error.
