@@ -2,9 +2,9 @@
 //
 // A cold start (code not valid) settles A1 in calibration, then runs a successive-approximation
 // search from the MSB at two clock cycles a bit (the trial with EQ in its first half, then
-// STROBE), or more with BIT_CYCLES. The analog blocks are then parked (powered down) for two cycles, so that
-// they leave calibration in the same state as after a power-down, and the soft enable that
-// follows is the warm wake's. A warm wake (code valid) skips the search, and its
+// STROBE), or more with BIT_CYCLES. The analog blocks are then parked (powered down) for two
+// cycles, so that they leave calibration in the same state as after a power-down, and the soft
+// enable that follows is the warm wake's. A warm wake (code valid) skips the search, and its
 // analog part follows EN with no clock; the clock only ends PRESET and raises READY.
 // EN low clears the sequencer and READY at once and keeps the code, and the release of that clear
 // is synchronised to CLK, so a stopped clock can never leave a half-run sequence behind.

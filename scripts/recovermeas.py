@@ -48,11 +48,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     plots = rawfile.read(os.path.join(folder, "recover.raw"))
     figures, problems = measure(plots[0])
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    # A figure that could not be taken is left out, so its row fails as not measured.
-    for name, reason in problems.items():
-        print(f"{name} not measured: {reason}", file=sys.stderr)
+    settle.report(figures, problems)
 
 
 if __name__ == "__main__":

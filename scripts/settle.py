@@ -1,5 +1,7 @@
 """Waveform measures: edges, settling and peaks on sampled transients."""
 
+import sys
+
 import numpy as np
 
 
@@ -34,9 +36,10 @@ def window_mean(t, v, start, stop):
 
 def flat_mean(t, v, start, stop, drift):
     """Mean of v over [start, stop], which must stay within `drift` peak to peak."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
     mean = window_mean(t, v, start, stop)
-    inside = (np.asarray(t, dtype=float) >= start) & (np.asarray(t, dtype=float) <= stop)
-    spread = float(np.ptp(np.asarray(v, dtype=float)[inside]))
+    spread = float(np.ptp(v[(t >= start) & (t <= stop)]))
     if spread > drift:
         raise MeasureError(f"window {start} to {stop} moves {spread:.4g}, more than {drift:.4g}")
     return mean
@@ -58,3 +61,12 @@ def settling_time(t, v, start, stop, final, tolerance):
         return 0.0
     last = np.flatnonzero(outside)[-1]
     return float(times[last + 1] - start)
+
+
+def report(figures, problems):
+    """Print each figure as `name = value` for signoff, and each missing one on stderr."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    # A figure that could not be taken is left out, so its row fails as not measured.
+    for name, reason in problems.items():
+        print(f"{name} not measured: {reason}", file=sys.stderr)
