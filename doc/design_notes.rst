@@ -861,6 +861,9 @@ light-load soft enable, since it would make the typical function row fail. The m
 DAC as drawn (``half_side = 1`` in ``model/trim.py``), and the test that expects the residual
 within half an LSB stays as an expected failure.
 
+The unit is now on ITN, together with the longer search bit of the entry on the search ending
+below the regulated null, and the model and its test follow it (``half_side = -1``).
+
 Light-load soft enable
 ----------------------
 
@@ -939,9 +942,6 @@ conducts.
 A sharp release of the boost at PRESET's fall stepped M6's limiter and dipped VOUT by 14 mV
 (1.15 %) at 10 mA, which made the 10 mA wake read 4.8 us at tt. The boost switch's gate now
 follows through 160 kOhm and 1.25 pF, and the dip is 8.7 mV.
-=======
-The unit is now on ITN, together with the longer search bit of the next entry, and the model and
-its test follow it (``half_side = -1``).
 
 Search ending below the regulated null
 --------------------------------------
