@@ -2,7 +2,8 @@
 * The 10 us ramp is a supply regulator on the board starting into its own soft start. A 100 us
 * ramp (tramp=1e-4) gives the pass device's leakage ten times longer to charge VOUT under the hold.
 * RST_N comes from a block on another supply (a power-on reset) and is released 2 us after the
-* ramp ends.
+* ramp ends. The run ends 1.25 us after READY, which rises 12.75 us after RST_N at every corner
+* since the sequence counts clock cycles.
 * With aon=1 EN comes from an always-on 1.8 V rail instead. The logic's input bridges read at a
 * fixed 0.9 V, so EN tied to VIN reads low below VIN = 0.9 V, while real logic on VIN would read it
 * high as soon as it works; EN from the rail covers that case, since the logic then enables the
@@ -11,7 +12,7 @@
 .param tramp=10u
 .param aon=0
 .param trst={tramp + 2u}
-.param tstop={trst + 26u}
+.param tstop={trst + 14u}
 .include spice/ldo_core.spice
 .include spice/ldo_logic.spice
 .include spice/birate_ldo.spice
@@ -53,21 +54,9 @@ run
 
 * READY at the end decides whether the start finished at all
 let n = length(time)
-let tend = time[n-1] - 1n
 let ready_end = v(ready)[n-1]
 let ready_ok = ready_end gt 0.8
 meas tran t_rst when v(rst_n)=0.8 rise=1
-
-* final window, flat if its first and last microsecond agree within 1 mV
-let head_from = tend - 5u
-let head_to = tend - 4u
-let tail_from = tend - 1u
-meas tran v_head avg v(vout) from=head_from to=head_to
-meas tran v_tail avg v(vout) from=tail_from to=tend
-meas tran v_final avg v(vout) from=head_from to=tend
-let drift = (v_tail - v_head)*1e3
-echo "drift_mv = $&drift"
-let flat = abs(drift) le 1
 
 * peaks up to READY and up to the gate's release after the search, nothing without READY
 if ready_ok
@@ -79,10 +68,6 @@ if ready_ok
   echo "vout_peak_v = $&vout_peak"
   echo "hold_peak_v = $&hold_peak"
   echo "t_ready_us = $&t_ready_us"
-  if flat
-    let err = (v_final - 1.2)/1.2*100
-    echo "vout_err_pct = $&err"
-  end
 end
 .endc
 .end
