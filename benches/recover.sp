@@ -24,7 +24,30 @@ rload vout 0 {1.2/iload}
 
 .control
 save v(vout) v(xdut.xcore.vfilt) v(xdut.xcore.gate) v(xdut.xcore.ovr)
+
+* The run stops at the first whole microsecond from 10 us on at which VOUT's last 5 us lie inside
+* 1 % and move by 1 mV or less, and otherwise ends at 40 us.
+let check = 10e-6
+repeat 30
+  stop when time = $&check
+  let check = check + 1e-6
+end
 tran 10n 40u
+let back = 0
+repeat 30
+  if back eq 0
+    let n = length(time)
+    let now = time[n-1]
+    let from = now - 5e-6
+    meas tran window_top max v(vout) from=$&from to=$&now
+    meas tran window_bottom min v(vout) from=$&from to=$&now
+    meas tran window_mean avg v(vout) from=$&from to=$&now
+    let back = ((window_top - window_bottom) le 1e-3)*(abs(window_mean - 1.2) le 12e-3)
+    if back eq 0
+      resume
+    end
+  end
+end
 write recover.raw v(vout) v(xdut.xcore.vfilt) v(xdut.xcore.gate) v(xdut.xcore.ovr)
 .endc
 .end

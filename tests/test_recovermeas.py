@@ -26,6 +26,15 @@ def test_exponential_return_from_either_side(tmp_path, start):
     assert figures["vout_final_v"] == pytest.approx(1.2, abs=1e-4)
 
 
+def test_run_stopped_once_flat_gives_the_same_time(tmp_path):
+    whole, _ = measure(tmp_path, recovery(1.6))
+    waveform = {name: values[:12001] for name, values in recovery(1.6).items()}
+    stopped, problems = measure(tmp_path, waveform)
+    assert not problems
+    assert stopped["t_back_us"] == pytest.approx(whole["t_back_us"], abs=0.01)
+    assert stopped["t_back_us"] == pytest.approx(np.log(0.4 / 0.012), rel=0.01)
+
+
 def test_late_excursion_counts(tmp_path):
     waveform = recovery(1.6)
     t = waveform["time"]
