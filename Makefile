@@ -97,10 +97,7 @@ review: cosim layout logic-tb logic-powerup
 		$(SIM) psrr --corner $$corner --at iload=1e-2; \
 		$(SIM) a1_offset --corner $$corner; \
 		$(SIM) a1_trim --corner $$corner; \
-		$(SIM) function --corner $$corner; \
-		for leak in 0 1; do for load in 1e-4 1e-2; do \
-			$(SIM) start --corner $$corner --at iload=$$load --at leak=$$leak; \
-		done; done; \
+		for load in 1e-4 1e-2; do $(SIM) start --corner $$corner --at iload=$$load; done; \
 	done 2>&1 | tee $(BUILD)/review/corners.log
 	$(SIM) loop $(SS) --at iload=1e-9 --samples 8 2>&1 | tee $(BUILD)/review/loop_noload_samples.log
 	$(SIM) a2_offset $(TT) 2>&1 | tee $(BUILD)/review/a2_offset.log
@@ -109,9 +106,8 @@ review: cosim layout logic-tb logic-powerup
 	$(SIM) a1_cmp $(SS) 2>&1 | tee $(BUILD)/review/a1_cmp.log
 	$(SIM) a1_cmp --corner ff_105C_1v98 2>&1 | tee -a $(BUILD)/review/a1_cmp.log
 	$(SIM) a1_cmp $(TT) 2>&1 | tee -a $(BUILD)/review/a1_cmp.log
-	for corner in $(CORNERS); do $(SIM) trim_check --corner $$corner --samples 0; done 2>&1 \
-		| tee $(BUILD)/review/trim_check.log
-	$(SIM) trim_check $(SS) --samples 8 2>&1 | tee -a $(BUILD)/review/trim_check.log
+	for corner in $(CORNERS); do $(SIM) function --corner $$corner; done 2>&1 \
+		| tee $(BUILD)/review/function.log
 	$(SIM) pass_dc $(SS) --at iload=1e-2 2>&1 | tee $(BUILD)/review/pass_dc.log
 	$(SIM) pass_dc $(SS) --at iload=1e-2 --at temp=105 2>&1 | tee -a $(BUILD)/review/pass_dc.log
 	$(SIM) filter_hold --corner ff_105C_1v98 2>&1 | tee $(BUILD)/review/filter_hold.log

@@ -1,7 +1,12 @@
 * function: whole IP, cold start with calibration at 0.1 mA, then a ramp to 10 mA
 .include spice/ldo_core.spice
 .include spice/ldo_logic.spice
-.include spice/birate_ldo.spice
+
+* The core and the logic are wired as in birate_ldo, with a kit mux on the controls that the
+* regulated state needs at another level than the reset logic gives (below). With SEL
+* low the logic drives the core through the whole transient. After it, SEL high hands the
+* controls to the bench, which holds the regulated state at its own code, so the code that nulls
+* VOUT is found on the same core and the same mismatch draw as the search.
 
 vsup vsrc 0 {vdd}
 rsup vsrc vin 0.5
@@ -16,14 +21,53 @@ xiclk clks 0 0 vin vin clk sky130_fd_sc_hd__inv_1
 xirst rsts 0 0 vin vin rst_n sky130_fd_sc_hd__inv_1
 xien ens 0 0 vin vin en sky130_fd_sc_hd__inv_1
 
-xdut vin 0 vref vout clk en rst_n ready birate_ldo
+xlogic vin 0 clk en rst_n q lt0 lt1 lt2 lt3 lt4 half cal eq strobe lhold la2en preset lssen
++ lssbyp bleed ready lenbuf ldo_logic
 
-* load: 12 kOhm (0.1 mA), then a sink ramped to 9.9 mA with a 1 us edge
+* regulated state at the bench's code, set after the transient
+* These levels are static through the transient and only the operating points read them, so they
+* come from the bench's sources with no kit buffer, which would cost transient time for nothing.
+vsel sel 0 0
+vt0 bt0 0 0
+vt1 bt1 0 0
+vt2 bt2 0 0
+vt3 bt3 0 0
+vt4 bt4 0 0
+
+* control muxes
+* HALF, CAL, EQ, STROBE, PRESET and BLEED go straight to the core. In the operating points every
+* source takes its value at time zero, so RST_N is low and the logic's reset decode holds these
+* low, as the regulated state needs. Muxes on them would only add to the transient's time.
+xmen lenbuf vin sel 0 0 vin vin enc sky130_fd_sc_hd__mux2_1
+xmt0 lt0 bt0 sel 0 0 vin vin t0 sky130_fd_sc_hd__mux2_1
+xmt1 lt1 bt1 sel 0 0 vin vin t1 sky130_fd_sc_hd__mux2_1
+xmt2 lt2 bt2 sel 0 0 vin vin t2 sky130_fd_sc_hd__mux2_1
+xmt3 lt3 bt3 sel 0 0 vin vin t3 sky130_fd_sc_hd__mux2_1
+xmt4 lt4 bt4 sel 0 0 vin vin t4 sky130_fd_sc_hd__mux2_1
+xmhold lhold 0 sel 0 0 vin vin hold sky130_fd_sc_hd__mux2_1
+xma2en la2en vin sel 0 0 vin vin a2en sky130_fd_sc_hd__mux2_1
+xmssen lssen vin sel 0 0 vin vin ssen sky130_fd_sc_hd__mux2_1
+xmssby lssbyp vin sel 0 0 vin vin ssbyp sky130_fd_sc_hd__mux2_1
+
+xcore vin 0 vref vout enc t0 t1 t2 t3 t4 half cal eq strobe hold a2en preset ssen ssbyp bleed q
++ ldo_core
+
+* load: 12 kOhm (0.1 mA), then a sink ramped to 9.9 mA with a 1 us edge, and a DC sink for the
+* load regulation at the held code
 rload vout 0 12k
 iload vout 0 pwl(0 0 24u 0 25u 9.9m)
+iheavy vout 0 0
+
+* the regulated state, not the one with VOUT at VIN
+* VOUT alone was not enough at ff_105C_1v98: two of 8 samples found VOUT and VFILT at VIN at one
+* code. The transient at tt_27C_1v80 gives the same figures as the bench without the muxes and
+* the nodeset.
+.nodeset v(vout)=1.2 v(xcore.vfilt)=1.2
 
 .control
-save v(vout) v(ready) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) i(vsup)
+save v(vout) v(ready) v(t0) v(t1) v(t2) v(t3) v(t4) i(vsup)
+
+* cold start and search by the logic, 0.1 mA, then 10 mA
 tran 5n 34u
 meas tran v_0m1 avg v(vout) from=19u to=24u
 meas tran v_10m avg v(vout) from=29u to=34u
@@ -32,22 +76,22 @@ meas tran bottom_0m1 min v(vout) from=19u to=24u
 meas tran top_10m max v(vout) from=29u to=34u
 meas tran bottom_10m min v(vout) from=29u to=34u
 meas tran ready_end find v(ready) at=34u
-meas tran b0 find v(xdut.t0) at=34u
-meas tran b1 find v(xdut.t1) at=34u
-meas tran b2 find v(xdut.t2) at=34u
-meas tran b3 find v(xdut.t3) at=34u
-meas tran b4 find v(xdut.t4) at=34u
+meas tran b0 find v(t0) at=34u
+meas tran b1 find v(t1) at=34u
+meas tran b2 find v(t2) at=34u
+meas tran b3 find v(t3) at=34u
+meas tran b4 find v(t4) at=34u
 let err_0m1 = (v_0m1 - 1.2)/1.2*100
 let err_10m = (v_10m - 1.2)/1.2*100
 let worst = max(abs(err_0m1), abs(err_10m))
 let drift_0m1 = (top_0m1 - bottom_0m1)*1e3
 let drift_10m = (top_10m - bottom_10m)*1e3
 let flat = (drift_0m1 le 1) and (drift_10m le 1)
-let code = (b0 gt 0.9) + 2*(b1 gt 0.9) + 4*(b2 gt 0.9) + 8*(b3 gt 0.9) + 16*(b4 gt 0.9)
+let found = (b0 gt 0.9) + 2*(b1 gt 0.9) + 4*(b2 gt 0.9) + 8*(b3 gt 0.9) + 16*(b4 gt 0.9)
 let ready_ok = ready_end gt 0.9
 echo "err_0m1_pct = $&err_0m1"
 echo "err_10m_pct = $&err_10m"
-echo "code = $&code"
+echo "code = $&found"
 echo "ready = $&ready_ok"
 echo "drift_0m1_mv = $&drift_0m1"
 echo "drift_10m_mv = $&drift_10m"
@@ -55,6 +99,110 @@ echo "drift_10m_mv = $&drift_10m"
 * as not measured
 if ready_ok and flat
   echo "vout_err_pct = $&worst"
+end
+set found = $&found
+set searched = $&ready_ok
+
+* load regulation at the searched code, 0.1 to 10 mA
+* One reset clears the transient's state, without which every operating point took five times as
+* long. The code and the load are then set by altering the bench's sources, since a reset for each
+* would cost twice the operating point itself.
+reset
+let supply = @vsup[dc]
+set supply = $&supply
+alter vsel dc = $supply
+set code = $found
+let weight = 1
+foreach source vt0 vt1 vt2 vt3 vt4
+  let level = $supply*(floor($code/weight) - 2*floor($code/(2*weight)))
+  alter $source dc = $&level
+  let weight = 2*weight
+end
+alter iheavy dc = 9.9m
+op
+let vheavy = v(vout)
+set vheavy = $&vheavy
+alter iheavy dc = 0
+op
+let vlight = v(vout)
+set vlight = $&vlight
+echo "vout_search_0m1_v = $vlight"
+echo "vout_search_10m_v = $vheavy"
+let inside = ($vlight gt 1.08)*($vlight lt 1.32)*($vheavy gt 1.08)*($vheavy lt 1.32)
+if $searched and inside
+  let regulation = ($vheavy - $vlight)/$vlight*100
+  echo "load_reg_pct = $&regulation"
+end
+
+* then one code at a time from the searched one toward the crossing of 1.2 V
+* Far codes are left alone: at ff_105C_1v98 the solver found VOUT at VIN there in two of 8
+* samples, and every operating point off the regulated range voids the figure.
+set good = 1
+let up = $vlight lt 1.2
+set up = $&up
+set now = $found
+set vnow = $vlight
+set next = $found
+set vnext = $vlight
+set crossed = 0
+let inside = ($vlight gt 1.08)*($vlight lt 1.32)
+if inside eq 0
+  set good = 0
+  set crossed = 1
+end
+repeat 31
+  if $crossed eq 0
+    let next = $now + 2*$up - 1
+    set next = $&next
+    let outside = ($next lt 0) + ($next gt 31)
+    if outside
+      set good = 0
+      set crossed = 1
+    else
+      let weight = 1
+      foreach source vt0 vt1 vt2 vt3 vt4
+        let level = $supply*(floor($next/weight) - 2*floor($next/(2*weight)))
+        alter $source dc = $&level
+        let weight = 2*weight
+      end
+      op
+      let vnext = v(vout)
+      set vnext = $&vnext
+      echo "vout at code $next = $vnext"
+      let inside = ($vnext gt 1.08)*($vnext lt 1.32)
+      if inside eq 0
+        set good = 0
+        set crossed = 1
+      else
+        let over = ($vnext ge 1.2) eq $up
+        if over
+          set crossed = 1
+        else
+          set now = $next
+          set vnow = $vnext
+        end
+      end
+    end
+  end
+end
+if $up
+  set low = $now
+  set vlow = $vnow
+  set vhigh = $vnext
+else
+  set low = $next
+  set vlow = $vnext
+  set vhigh = $vnow
+end
+
+* no bracket, a second state or no finished search: no figure
+if $good
+  let nullcode = $low + (1.2 - $vlow)/($vhigh - $vlow)
+  echo "null_code = $&nullcode"
+  if $searched
+    let searcherror = $found - nullcode
+    echo "search_error_lsb = $&searcherror"
+  end
 end
 .endc
 .end
