@@ -1160,3 +1160,121 @@ out of the band. The whole run read 9.2 to 12.3 us from the high starts at tt_27
 at ss_n40C_1v62 (recover, 0.1 mA), against 2.5 to 4.5 us before the change. The override now ties
 VFILT to VOUT through an lvt transmission gate of its own in ``ldo_core``, beside the filter, and
 the high starts at tt read 3.0 to 3.7 us again (7.7 us from 0.6 V).
+
+Search error and load regulation on the function bench
+------------------------------------------------------
+
+The function bench now gives the search error and the load regulation of the same draw as its
+accuracy figure, so the 24 mismatch samples of the accuracy row carry them with no second cold
+start, and ``trim_check`` is gone. The logic and the core are wired as in ``birate_ldo``, with a
+kit mux (``sky130_fd_sc_hd__mux2_1``) on ENBUF, T0 to T4, HOLD, A2EN, SSEN and SSBYP. With SEL low
+the logic drives the core through the whole 34 us transient, and ``vout_err_pct`` comes from the
+same flat windows as before. The bench then resets the circuit once (the mismatch draw stays),
+raises SEL and solves operating points at the searched code at 9.9 and 0.1 mA for
+``load_reg_pct``, then one code at a time toward the crossing of 1.2 V for ``null_code`` and
+``search_error_lsb``, as ``trim_check`` did. HALF, CAL, EQ, STROBE, PRESET and BLEED go straight
+from the logic to the core, because every source takes its time-zero value in an operating point,
+so RST_N is low there and the logic's reset decode holds these six low.
+
+The muxes cost transient time, since the IP itself has only a few hundred transistors. Run beside
+the old deck, the transient alone took 191 s with muxes and kit buffers on all 16 controls against
+114 s, and the device evaluation 127 s against 75 s. The CPU time of whole runs at tt_27C_1v80
+(the machine's load varied from 1 to 4, so runs differ by some 20 % on their own):
+
+==============================================================  ==========
+Function bench                                                  CPU s
+==============================================================  ==========
+Old deck, ``birate_ldo`` as one instance, no operating points   113 to 117
+16 muxes and kit buffers, a reset before every operating point  208
+16 muxes and kit buffers, one reset, the sources altered        243 to 252
+16 muxes and kit buffers, no reset                              278
+16 muxes, the bench's levels straight from sources, one reset   212
+10 muxes, the bench's levels straight from sources, one reset   148
+==============================================================  ==========
+
+Without a reset each operating point took several times as long. A reset itself takes under a
+second, and with one reset the four operating points at tt take 2 to 6 s each. The last row is
+the bench as it stands, and the old deck run beside it took 112.5 s.
+
+Figures at tt_27C_1v80 on the extracted A1, A2, filter and DAC, with the other blocks as
+schematics:
+
+=========================  ===================  ===================
+Figure                     Function, this deck  Before
+=========================  ===================  ===================
+vout_err_pct               0.31125 %            0.31125 % (function)
+Searched code              14                   14 (trim_check)
+VOUT at code 14, 0.1 mA    1.19834 V            1.19834 V
+VOUT at code 14, 10 mA     1.19626 V            1.19626 V
+null_code                  15.518               15.518
+search_error_lsb           -1.518               -1.518
+load_reg_pct               -0.1736 %            -0.1736 %
+=========================  ===================  ===================
+
+The ``search_error`` row now holds 0.75 LSB either way at the three corners and
+``search_error_mismatch`` the same over 8 samples at every corner. The new ``load_regulation``
+row holds the accuracy budget's 0.10 % over 8 samples at every corner. Both fail today at tt
+(-1.52 LSB and -0.174 %), as the entries on the search and on A1's gain explain.
+
+CPU time of the sign-off
+------------------------
+
+A later CI machine may have 2 cores, and CI has two hours, so the whole ``.ci/run`` must stay at
+190 core-minutes or less. It now prints its CPU time (user and system, every child that it waited
+for) beside its wall time, from bash's ``times`` at its end. The table gives the CPU time of one
+run of each bench at tt_27C_1v80 (``/usr/bin/time`` around ``signoff sim ... -j 1``, on the shared
+8-core machine at a load of 1 to 4) and its number of runs in a whole CI, with every corner,
+``at`` point and sample and the reruns of the planted faults. Before the changes below,
+``trim_check`` is taken from its run folders (2.2 to 2.5 min a run), and the recover figures come
+from the start at 0.6 V and 0.1 mA.
+
+=======================================  ======  ============  =========  ==========  =======
+Bench or step                            Runs    s/run before  s/run now  min before  min now
+=======================================  ======  ============  =========  ==========  =======
+function                                 27      116           148        52.2        66.6
+trim_check                               0 (11)  140           gone       25.7        0
+start                                    6 (12)  200           198        40.0        19.8
+powerup                                  9       117           105        17.5        15.8
+model                                    3       254           254        12.7        12.7
+recover                                  24      28.5          21.2       11.4        8.5
+wake_step                                3       180           116        9.0         5.8
+iq, with 3 fault reruns                  4       132           132        8.8         8.8
+loadstep, with 3 fault reruns            6       57            57         5.7         5.7
+loop                                     21      11.7          11.7       4.1         4.1
+flow                                     1       124           124        2.1         2.1
+pd                                       1       113           113        1.9         1.9
+a1_offset                                30      2.8           2.8        1.4         1.4
+psrr, noise, a1_headroom, a1_trim, bias  15      1 to 8        1 to 8     1.3         1.3
+logic, logic_reset with its fault rerun  3       1             1          0.1         0.1
+The four small configurations            4       10            10         0.7         0.7
+pytest, Icarus, synthesis, builds, pip   1       21            21         0.4         0.4
+Whole CI                                                                  195         156
+=======================================  ======  ============  =========  ==========  =======
+
+The small configurations were timed once, ``signoff run signoff/ldo_a1.toml`` (DRC 4 s, LVS 1 s,
+extraction 1 s, its bench 2 s), and the other three are taken to cost the same. The changes:
+
+- ``start`` carries both leak cases in one run. After the first wake a second power-down follows
+  at 35 us, with the bench switch pulling VFILT to 0.25 V, and a second wake at 40 us, which
+  ``wake_after_leak`` reads as ``t_wake_leak_us``. The clock stops about 3 us after every READY,
+  so the cold start and both wakes end in the same state and settle toward one final value, the
+  last 5 us of the run, 31 us after the last wake. At tt and 0.1 mA the run gave t_cold 11.283 us,
+  t_wake 2.013 us and 2.034 us after the leak, against 11.283, 2.016 and 2.035 us from the two
+  runs before. At 10 mA it gave 10.40, 1.644 and 1.647 us.
+- ``powerup`` ends 1.25 us after READY, since its rows read peaks up to READY. Its peaks at tt and
+  0.1 mA are unchanged (4.59 mV under the hold, 1.2363 V up to READY).
+- ``recover`` stops at the first whole microsecond from 10 us on at which VOUT's last 5 us lie
+  inside 1 % and move by 1 mV or less, and otherwise at 40 us. From 0.6 V at tt and 0.1 mA it
+  stopped at 13 us and read 7.70 us, as the 40 us run did.
+- ``wake_step`` powers down at 15 us, 1.25 us after the cold start's READY, instead of 20 us. The
+  undershoot at tt reads 44.87 mV (44.88 mV before).
+
+The estimate of 156 core-minutes leaves about 34 for the rows still to come (``a1_cmp`` at three
+corners and A1's first-stage gain at 10 points, about 20 core-minutes together). Note that the
+figures come from tt, and the run folders of the last whole run put its simulations at about
+229 run-minutes against 192 here, so the slow and fast corners may cost up to a fifth more.
+The function bench is now the largest item by far. Its clock runs through both windows, and the
+clock edges set most of its time steps. A copy of the deck with the clock stopped after 30 cycles
+(15 us, after READY) took 109 s against 137 s at tt, with the same figures to the last digit
+printed, which would save about 13 core-minutes. It is not in the bench, because the function
+rows are meant to hold with the clock running.
