@@ -276,7 +276,7 @@ def draw_loop(curves, path):
 
 def draw_start(curves, path):
     figure, axes = plt.subplots(2, 2, sharex="col", sharey="row", figsize=SIZE_IN, dpi=DPI)
-    windows = (("Cold start", 0, 19), ("Warm wake", 19, 40))
+    windows = (("Cold start", 0, 19), ("Warm wake", 19, 35))
     for column, (name, start, stop) in enumerate(windows):
         for index, curve in enumerate(curves):
             time = curve["time_us"]
