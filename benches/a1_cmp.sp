@@ -47,7 +47,7 @@ xbt4 t4_s 0 0 vin vin t4 sky130_fd_sc_hd__buf_2
 
 xdut vin 0 en cal eq vfb vref vrs gate cmp ib itp itn itrk ldo_a1
 xdac vin 0 ibd t0 t1 t2 t3 t4 half itp itn ldo_trimdac
-xlat vin 0 strobe cmp q ldo_latch
+xlat vin 0 strobe cal eq cmp q ldo_latch
 xql q 0 0 vin vin qload sky130_fd_sc_hd__inv_1
 cw_cmp cmp 0 5f
 
@@ -56,7 +56,7 @@ vout vout 0 1.2
 xmp vout gate vin vin sky130_fd_pr__pfet_01v8 w=20 nf=4 m=50 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 .control
-save v(vin) v(q) v(cmp) v(itp) v(vrs)
+save v(vin) v(q) v(cmp) v(itp) v(vrs) v(xlat.ref)
 
 * one LSB at A1's input
 * Two operating points with the servo, at codes 15 and 16, each give the VRS that balances M6.
@@ -115,13 +115,18 @@ foreach r 2 1 0.5 0.25 0.1 0.05 0.02
       reset
       tran 1n 2u
       meas tran qend find v(q) at=1.98u
-      meas tran cmpeq find v(cmp) at=1.25u
       meas tran cmpread find v(cmp) at=1.5u
+      meas tran refread find v(xlat.ref) at=1.5u
       let qend = qend gt 0.9
       let want = $side gt 0
       let good = qend eq want
-      let swing = (cmpread - cmpeq)*1000
-      echo "residual $side x $r LSB: q = $&qend, correct = $&good, cmp at strobe - cmp at eq = $&swing mV"
+      let depart = (cmpread - refread)*1000
+      echo "residual $side x $r LSB: q = $&qend, correct = $&good, cmp - ref at strobe = $&depart mV"
+      if $r = 0.1
+        if $side > 0
+          set departhigh = $&depart
+        end
+      end
       if good eq 0
         set right = 0
       end
@@ -137,6 +142,35 @@ end
 * no figure if the LSB is not valid or even the largest residual is read wrong
 if $best > 0
   echo "cmp_resolution_lsb = $best"
+end
+
+* fixed offset and memory, from CMP's departure at zero residual after each trial
+* The switches' charge and the diode's release give the same departure after either trial, the
+* last trial's memory gives opposite ones. Both are scaled by the departure of a 0.1 LSB residual.
+let reached = $best le 0.1
+if reached
+  alterparam vrsv = $vrs15
+  alterparam t3a = 0
+  alterparam t4a = $vdd
+  reset
+  tran 1n 1.5u
+  meas tran cmpread find v(cmp) at=1.5u
+  meas tran refread find v(xlat.ref) at=1.5u
+  let departlow = (cmpread - refread)*1000
+  set departlow = $&departlow
+  alterparam t4a = 0
+  reset
+  tran 1n 1.5u
+  meas tran cmpread find v(cmp) at=1.5u
+  meas tran refread find v(xlat.ref) at=1.5u
+  let departup = (cmpread - refread)*1000
+  let scale = ($departhigh - $departlow)/0.1
+  let offset = ($departlow + departup)/2/scale
+  let memory = (departup - $departlow)/2/scale
+  echo "zero residual: cmp - ref at strobe = $departlow mV after code 23, $&departup mV after code 7"
+  echo "cmp_read_mv_per_lsb = $&scale"
+  echo "cmp_offset_lsb = $&offset"
+  echo "cmp_memory_lsb = $&memory"
 end
 .endc
 .end

@@ -23,7 +23,7 @@ xbh lo_s 0 0 vin vin half sky130_fd_sc_hd__buf_2
 
 xdut vin 0 en cal eq vfb vref vrs gate cmp ib itp itn itrk ldo_a1
 xdac vin 0 ibd t0 t1 t2 t3 t4 half itp itn ldo_trimdac
-xlat vin 0 lo cmp q ldo_latch
+xlat vin 0 lo cal eq cmp q ldo_latch
 vlat lo 0 0
 
 * output current with the gate held at 1.2 V and the input overdriven by 50 mV each way

@@ -31,7 +31,7 @@ xbt4 t4_s 0 0 vin vin t4 sky130_fd_sc_hd__buf_2
 
 xdut vin 0 en cal eq vfb vref vrs gate cmp ib itp itn itrk ldo_a1
 xdac vin 0 ibd t0 t1 t2 t3 t4 half itp itn ldo_trimdac
-xlat vin 0 lo cmp q ldo_latch
+xlat vin 0 lo cal eq cmp q ldo_latch
 vlat lo 0 0
 
 * pass gate load, about 1000 um of pfet_01v8 with its drain at 1.2 V

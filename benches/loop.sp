@@ -30,7 +30,7 @@ xba1 a1offi 0 0 vin vin a1off sky130_fd_sc_hd__buf_2
 xbias vin 0 hi iba1 iba2 ibdac ldo_bias
 xa1 vin 0 hi a1off lo vfb vref vrs a cmp iba1 itp itn itrk ldo_a1
 xdac vin 0 ibdac t0 t1 t2 t3 t4 lo itp itn ldo_trimdac
-xlat vin 0 lo cmp q ldo_latch
+xlat vin 0 lo a1off lo cmp q ldo_latch
 xa2 vin 0 a2en vout vfilt a iba2 ldo_a2
 xfilt vin 0 hi lo vout vfilt ldo_filter
 xss vin 0 hi hi vref vrs ldo_softstart

@@ -5,7 +5,7 @@
 xbias VIN VSS EN iba1 iba2 ibdac ldo_bias
 xa1 VIN VSS EN CAL eqa vfb VREF vrs gate cmp iba1 itp itn itrk ldo_a1
 xdac VIN VSS ibdac T0 T1 T2 T3 T4 HALF itp itn ldo_trimdac
-xlat VIN VSS STROBE cmp Q ldo_latch
+xlat VIN VSS STROBE CAL eqa cmp Q ldo_latch
 xa2 VIN VSS a2enf VOUT vfilt gate iba2 ldo_a2
 xfilt VIN VSS EN presetf VOUT vfilt ldo_filter
 xss VIN VSS ssena SSBYP VREF vrs ldo_softstart

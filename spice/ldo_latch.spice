@@ -1,37 +1,57 @@
-* ldo_latch: StrongARM latch that reads A1's comparator output
-.subckt ldo_latch VIN VSS STROBE CMP Q
+* ldo_latch: StrongARM latch that reads CMP against its own level held at the end of EQ
+.subckt ldo_latch VIN VSS STROBE CAL EQ CMP Q
 
-* clocked footer
-xmt tl STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* local controls
+xinvs STROBE VSS VSS VIN VIN strb sky130_fd_sc_hd__inv_1
+xnands CAL EQ VSS VSS VIN VIN sampb sky130_fd_sc_hd__nand2_1
+xinvsa sampb VSS VSS VIN VIN samp sky130_fd_sc_hd__inv_1
+
+* output offset storage
+* While CAL and EQ are high, M6 is diode-connected and CMP sits at VGS6 with the trial's residual
+* in M6. REF samples that level and holds it when EQ falls, so the read is CMP's departure from it.
+* Minimum switches for little charge: the nfet's channel and both overlaps put about -0.2 fC on
+* REF at the release, -0.8 mV on 0.25 pF (design notes, output offset storage).
+xsn CMP samp REF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsp CMP sampb REF VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 11 um square, 0.25 pF, about CMP's own capacitance in calibration, so kickback is common mode
+xch REF VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* clocked header, on while STROBE is high
+xmt tl strb VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-* The reference side is a quarter-width device with its gate at VIN, which puts the threshold
-* near 1.1 V at typical with no bias current. CMP swings rail to rail, so its exact level is unimportant.
-xma p CMP tl VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb n VIN tl VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* pfets, since CMP sits at 0.45 to 0.7 V in calibration
+* 4 um2 a device, about 8 mV of offset sigma, which a read of about 0.4 V a LSB divides to 0.02 LSB
+xma p CMP tl VIN sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb n REF tl VIN sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* regenerative pair
-xmc outp outn p VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmd outn outp n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xme outp outn VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmf outn outp VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* regenerative pair, CMP above REF leaves outn high
+xmc outp outn p VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd outn outp n VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme outp outn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmf outn outp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reset to VIN while STROBE is low
-xrp outp STROBE VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xrn outn STROBE VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xrpp p STROBE VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xrnn n STROBE VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* reset to VSS while STROBE is low
+xrp outp strb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrn outn strb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrpp p strb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrnn n strb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output, Q = 0 in reset
-* outn drives an equal inverter so that both sides see the same load
-xoq outp VSS VSS VIN VIN Q sky130_fd_sc_hd__inv_1
-xod outn VSS VSS VIN VIN qdummy sky130_fd_sc_hd__inv_1
+* outp drives an equal inverter so that both sides see the same load
+xoqb outn VSS VSS VIN VIN qb sky130_fd_sc_hd__inv_1
+xod outp VSS VSS VIN VIN qdummy sky130_fd_sc_hd__inv_1
+xoq qb VSS VSS VIN VIN Q sky130_fd_sc_hd__inv_1
 
 * wire load estimates
+cw_ref REF VSS 2f
 cw_tl tl VSS 1f
 cw_p p VSS 1f
 cw_n n VSS 1f
 cw_outp outp VSS 2f
 cw_outn outn VSS 2f
+cw_qb qb VSS 1f
 cw_qdummy qdummy VSS 1f
+cw_samp samp VSS 1f
+cw_sampb sampb VSS 1f
 .ends ldo_latch
