@@ -9,10 +9,12 @@ xinvsa sampb VSS VSS VIN VIN samp sky130_fd_sc_hd__inv_1
 * output offset storage
 * While CAL and EQ are high, M6 is diode-connected and CMP sits at VGS6 with the trial's residual
 * in M6. REF samples that level and holds it when EQ falls, so the read is CMP's departure from it.
-* Minimum switches for little charge: the nfet's channel and both overlaps put about -0.2 fC on
-* REF at the release, -0.8 mV on 0.25 pF (design notes, output offset storage).
-xsn CMP samp REF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsp CMP sampb REF VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The nfet is lvt and twice the minimum width, because a regular minimum one, with little
+* overdrive at CMP's 0.6 V, left REF 11 mV short in one of 8 samples at ss and -40 C. The pfet
+* is off at that level and only balances the overlap charge. About -0.3 fC lands on REF at the
+* release, -1.2 mV on 0.25 pF (latch bench), 0.003 LSB at the read.
+xsn CMP samp REF VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsp CMP sampb REF VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * 11 um square, 0.25 pF, about CMP's own capacitance in calibration, so kickback is common mode
 xch REF VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
@@ -20,10 +22,12 @@ xch REF VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xmt tl strb VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-* pfets, since CMP sits at 0.45 to 0.7 V in calibration
-* 4 um2 a device, about 8 mV of offset sigma, which a read of about 0.4 V a LSB divides to 0.02 LSB
-xma p CMP tl VIN sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb n REF tl VIN sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt pfets, since CMP sits at 0.45 to 0.7 V in calibration; regular ones took 85 ns to decide
+* 50 mV at ss and -40 C, with 0.1 to 0.2 V of overdrive
+* 4 um2 a device, 4.3 mV of offset sigma (8 samples), which a read of about 0.4 V a LSB divides
+* to 0.01 LSB
+xma p CMP tl VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb n REF tl VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * regenerative pair, CMP above REF leaves outn high
 xmc outp outn p VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
