@@ -1160,3 +1160,187 @@ out of the band. The whole run read 9.2 to 12.3 us from the high starts at tt_27
 at ss_n40C_1v62 (recover, 0.1 mA), against 2.5 to 4.5 us before the change. The override now ties
 VFILT to VOUT through an lvt transmission gate of its own in ``ldo_core``, beside the filter, and
 the high starts at tt read 3.0 to 3.7 us again (7.7 us from 0.6 V).
+
+Calibration comparator with output offset storage
+-------------------------------------------------
+
+The search at two clock cycles a bit ended 1.5 to 3.7 LSB below the regulated null (see "Search
+ending below the regulated null"), because ``ldo_latch`` compared CMP with a fixed threshold of 1.1
+to 1.29 V while M6's diode connection left CMP near 0.53 V at the end of EQ. ``a1_cmp`` now reads
+residuals at the two-cycle read (STROBE 250 ns after EQ falls, Q taken at the end of that cycle)
+and prints ``cmp_resolution_lsb``, the smallest residual above which every residual of either sign
+is read right after a -8 or +8 LSB trial. On the tree with the fixed threshold it read 2 LSB at
+tt_27C_1v80 and ss_n40C_1v62 and gave no figure at ff_105C_1v98, where a +2 LSB residual left CMP
+at 1.21 V at the strobe and was read as a zero.
+
+The bench no longer takes the LSB from DC sweeps through the open-loop gain, which took 22 to 26
+minutes on the extracted A1. Two operating points with a bench servo on VRS hold CMP at ITP with
+the first stage free, which is M6 carrying exactly I6, at codes 15 and 16, and their VRS
+difference is the LSB (0.532, 0.442 and 0.611 mV at tt, ss and ff). A corner now takes about
+1.5 CPU minutes.
+
+Design
+~~~~~~
+
+``ldo_latch`` is now a pfet-input StrongARM latch, precharged low, whose second input REF holds
+CMP's own level from the end of EQ. While CAL and A1's EQ (``eqa`` in ``ldo_core``) are both high,
+M6 is diode-connected, CMP sits at VGS6 with the trial's residual in M6, and a transmission gate
+copies CMP onto REF. When EQ falls the gate opens, and the latch reads the sign of CMP - REF.
+A residual of 0.1 LSB then moves CMP by about 40 mV by the strobe, and the latch's own offset
+counts for little against that. Q is high when CMP is above REF and low in reset, as before.
+The latch makes its own AND of CAL and EQ and its own complements.
+
+==================  ================================================================
+Part                Sizing
+==================  ================================================================
+REF capacitor       cap_mim_m3_1, 11 um square, about 0.25 pF. This is close to CMP's
+                    own 0.24 pF in calibration, so the strobe's kickback is common
+                    mode. kT/C is 0.13 mV rms.
+Input pair          pfet_01v8_lvt, w = 4 l = 1. A1's pair gives a mismatch constant of
+                    about 0.86 mV x sqrt(320 um2) = 15 mV um, so 4 um2 predicts 7.7 mV;
+                    the latch bench reads -7.0 to +5.8 mV over 8 samples at
+                    ss_n40C_1v62 (sigma 4.4 mV), 0.011 LSB at the read's 397 mV/LSB.
+Sampling switch     nfet_01v8_lvt w = 0.84 l = 0.15 with a pfet of the same size, which
+                    is off at CMP's level and only balances the overlap charge.
+Regenerative pair   Regular devices, w = 1 l = 0.15, reset to VSS.
+==================  ================================================================
+
+The first version used regular pfets for the pair and a minimum regular nfet switch. At
+ss_n40C_1v62 the pair had 0.1 to 0.2 V of overdrive at CMP's 0.55 V, and the latch took 84 to
+116 ns to decide 50 mV (latch bench, 8 samples), with one sample leaving REF 11 mV short of CMP.
+The lvt pair decides in 1.16 to 1.25 ns there (0.65 ns at tt), and every sample holds REF within
+1.2 to 1.3 mV of CMP.
+
+Fixed offset of the switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two switches open as EQ falls, and their charge is the same at every trial, so it acts as a fixed
+comparator offset that the regulated loop does not have. We read it in LSB as the departure it
+causes at the strobe divided by the departure of a residual.
+
+- The sampling switch. The lvt nfet holds W L Cox (VGS - VT) = 0.126 um2 x 8.3 fF/um2 x 0.7 V,
+  about 0.7 fC, at tt. About half of it reaches REF as the gate falls, which is -1.5 mV on
+  0.25 pF. The latch bench reads REF held 1.3, 1.9 and 2.6 mV below CMP at ss, tt and ff. REF low
+  reads as CMP high.
+- A1's diode switch (0.42 x 0.15 um a device). About 0.2 fC reaches ITP's 1 pF, so ITP steps down
+  by about 0.2 mV. M6's gain of about 98 turns that into up to 20 mV on CMP, of which about half
+  has arrived 0.25 us later, since CMP settles with about 0.2 us. This also reads as CMP high.
+
+``a1_cmp`` runs a zero residual after each trial and prints the mean departure over the read's
+slope as ``cmp_offset_lsb``, and half their difference as ``cmp_memory_lsb``:
+
+==============  ==================  ===================  ===============  ===============
+Corner          Departure at zero   Read slope           cmp_offset_lsb   cmp_memory_lsb
+==============  ==================  ===================  ===============  ===============
+tt_27C_1v80     +14.4 mV            381 mV/LSB           +0.038           -0.006
+ss_n40C_1v62    +6.2 mV             397 mV/LSB           +0.016           -0.004
+ff_105C_1v98    +22.7 mV            356 mV/LSB           +0.064           -0.005
+==============  ==================  ===================  ===============  ===============
+
+The offset stays below 0.1 LSB at the three corners and makes the search end slightly high. Most
+of it is the diode switch, which belongs to A1. It also sets the resolution. At tt and ff the
+smallest negative residual that fails (-0.02 and -0.05 LSB) lies inside this offset.
+
+Results
+~~~~~~~
+
+All runs use the extracted A1, A2, DAC and filter, with the other blocks as schematics.
+
+=====================================  ==============  ==============  ==============
+Figure                                 tt_27C_1v80     ss_n40C_1v62    ff_105C_1v98
+=====================================  ==============  ==============  ==============
+a1_cmp cmp_resolution_lsb, before      2               2               none
+a1_cmp cmp_resolution_lsb, after       0.05            0.02            0.1
+trim_check search_error_lsb, before    -1.52           -3.73           -1.07
+trim_check search_error_lsb, after     +0.48           +0.27           -0.07
+latch t_decide_ns (50 mV)              0.65            1.20            0.48
+latch offset_mv (nominal)              -3.3            -3.0            +0.6
+=====================================  ==============  ==============  ==============
+
+The searched codes are now 16, 16 and 15 against nulls of 15.52, 15.73 and 15.08. The function
+bench at tt_27C_1v80 ends on code 15 with -0.047 % at 0.1 mA and -0.220 % at 10 mA. Over 8
+samples at ss_n40C_1v62, ``trim_check`` reads -1.52 to +0.19 LSB, against -1.97 to -7.43 LSB
+with the fixed threshold, and three samples (5, 7 and 8) stay outside 1 LSB. The next section
+shows that their error is the divider's.
+
+Search error over the samples, term by term
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We separated the terms on each sample's own netlist and seed. The run deck that ``trim_check``
+wrote for the sample was solved again with its control section replaced by operating points, and
+no device was added. The mismatch draw therefore stays the same. Each deck gives the following:
+
+- Regulated operating points at the codes around the search. They give the null ``cn`` (VOUT =
+  1.2 V) and the code ``c0`` at which VFB equals VRS.
+- Calibration operating points (CAL and HALF high, EQ low, through the bench's control muxes),
+  with a current servo on ITP that holds CMP at ITP. This gives the code ``b`` at which the
+  residual current is zero. A perfect comparator then ends on ``floor(b)``.
+
+The error ``searched - cn`` then splits into the following terms:
+
+- comparator: ``searched - floor(b)``
+- quantisation: ``floor(b) - (b - 0.5)``, always within half an LSB
+- calibration against regulation: ``(b - 0.5) - c0``. This is M6 at its regulated VDS and current
+  against VGS6 in calibration, through the first stage's gain, together with A2's offset current
+  in M6.
+- divider: ``c0 - cn``. This is the ratio's own error, which the search cannot see.
+
+Samples at ss_n40C_1v62, in LSB (searched code / null, then the terms):
+
+==========  ======================  =====  ==========  ============  =================  ========
+Latch       Sample                  Error  Comparator  Quantisation  Cal. against reg.  Divider
+==========  ======================  =====  ==========  ============  =================  ========
+fixed       nominal, 12 / 15.73     -3.73  -3          -0.44         -0.10              -0.19
+fixed       1, 7 / 11.85            -4.85  -4          +0.48         -0.17              -1.16
+fixed       2, 15 / 17.67           -2.67  -2          -0.26         +0.02              -0.43
+fixed       3, 12 / 15.76           -3.76  -2          -0.48         -0.17              -1.11
+fixed       4, 10 / 12.82           -2.82  -2          -0.19         +0.04              -0.67
+fixed       5, 16 / 17.97           -1.97  -2          +0.11         +0.20              -0.28
+fixed       6, 17 / 19.30           -2.30  -2          -0.09         +0.08              -0.29
+fixed       7, 12 / 15.31           -3.31  -2          -0.48         +0.01              -0.84
+fixed       8, 8 / 15.43            -7.43  -6          +0.11         -0.16              -1.38
+held        nominal, 16 / 15.73     +0.27  +1          -0.44         -0.10              -0.19
+held        1, 11 / 10.81           +0.19  0           +0.48         -0.38              +0.08
+held        2, 17 / 17.33           -0.33  0           -0.26         +0.11              -0.17
+held        3, 15 / 14.89           +0.11  +1          -0.48         +0.05              -0.46
+held        4, 12 / 12.80           -0.80  0           -0.19         -0.12              -0.49
+held        5, 18 / 19.23           -1.23  0           +0.11         -0.29              -1.06
+held        6, 19 / 19.54           -0.54  0           -0.09         -0.04              -0.41
+held        7, 15 / 16.31           -1.31  +1          -0.48         -0.10              -1.73
+held        8, 14 / 15.52           -1.52  0           +0.11         +0.05              -1.69
+==========  ======================  =====  ==========  ============  =================  ========
+
+At tt and ff (no mismatch) the held latch gives +1, -0.43, +0.08, -0.17 and 0, -0.42, +0.53,
+-0.18 LSB.
+
+A1's and the DAC's devices come before the latch in the netlist, so a seed draws them the same
+with either latch. ``b``, and so the quantisation term, agrees to the third decimal between the
+two latches. The devices after the latch (A2, the pass stage with its divider, the detector) are
+drawn differently, which is why the nulls and the divider terms differ for the same seed.
+
+With the fixed threshold, every trial read too low by 2 to 6 codes. With the held level, the
+comparator errs only next to a code's boundary. The four reads that went wrong (ss nominal,
+samples 3 and 7, and tt) had residuals of +0.058, +0.023, +0.018 and +0.072 LSB, and all four
+were read high. This agrees in sign with the switches' fixed offset, but is two to four times what
+``a1_cmp`` shows at those corners. The difference between the core and the bench was not
+separated. Each such read moves the error by one
+code but leaves it at about half an LSB, since the boundary was that close.
+
+The failing samples are the divider's. Samples 5, 7 and 8 have divider terms of -1.06, -1.73 and
+-1.69 LSB (0.10 to 0.16 % of VOUT, at 1.1 mV a code). The search cannot see this term, while
+``search_error_lsb`` compares with VOUT's own null, so the ``search_error_mismatch`` row holds the
+divider's mismatch as well as the search. The accuracy table gives the divider 0.10 % of its own.
+
+The following terms were not separated per sample:
+
+- The latch's own offset. The latch bench draws other devices for the same seed, so only its
+  spread can be given, 4.4 mV sigma at ss_n40C_1v62 (0.011 LSB).
+- M6 and the mirror. Their mismatch and the input pair's make up A1's offset, which ``b``
+  contains and the search trims. They reach the error only through the calibration-against-
+  regulation term (-0.38 to +0.11 LSB held, -0.17 to +0.20 fixed), which also holds A2's offset
+  current and was not split further.
+- The DAC. Its step at each code, read from the servo's residual current, ranges from 11.4 to
+  39.2 nA over the samples against 29.2 nA nominal. The MSB's carry gave the smallest steps, for
+  example 17.9 nA against 27.8 nA in sample 3. These steps are in the codes themselves, so they
+  move ``b`` and the quantisation term but add no error of the search. Within each term the
+  analysis is linear between adjacent codes.

@@ -24,7 +24,7 @@ xmt tl strb VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * input pair
 * lvt pfets, since CMP sits at 0.45 to 0.7 V in calibration; regular ones took 85 ns to decide
 * 50 mV at ss and -40 C, with 0.1 to 0.2 V of overdrive
-* 4 um2 a device, 4.3 mV of offset sigma (8 samples), which a read of about 0.4 V a LSB divides
+* 4 um2 a device, 4.4 mV of offset sigma (8 samples), which a read of about 0.4 V a LSB divides
 * to 0.01 LSB
 xma p CMP tl VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb n REF tl VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
