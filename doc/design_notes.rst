@@ -1258,7 +1258,8 @@ latch offset_mv (nominal)              -3.3            -3.0            +0.6
 =====================================  ==============  ==============  ==============
 
 The searched codes are now 16, 16 and 15 against nulls of 15.52, 15.73 and 15.08. The function
-bench at tt_27C_1v80 ends on code 15 with -0.047 % at 0.1 mA and -0.220 % at 10 mA. Over 8
+bench at tt_27C_1v80 ends on code 16 with +0.045 % at 0.1 mA and -0.130 % at 10 mA (the first
+version of the latch, below, ended there on code 15 with -0.047 and -0.220 %). Over 8
 samples at ss_n40C_1v62, ``trim_check`` reads -1.52 to +0.19 LSB, against -1.97 to -7.43 LSB
 with the fixed threshold, and three samples (5, 7 and 8) stay outside 1 LSB. The next section
 shows that their error is the divider's.
