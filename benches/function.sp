@@ -6,18 +6,21 @@
 * regulated state needs at another level than the reset logic gives (below). With SEL
 * low the logic drives the core through the whole transient. After it, SEL high hands the
 * controls to the bench, which holds the regulated state at its own code, so the code that nulls
-* VOUT is found on the same core and the same mismatch draw as the search.
+* A1's input is found on the same core and the same mismatch draw as the search.
 
 vsup vsrc 0 {vdd}
 rsup vsrc vin 0.5
 vref vrefs 0 {vref}
 rref vrefs vref 1k
 
-* logic inputs through kit inverters, as a neighbouring block drives them
+* logic inputs through kit gates, as a neighbouring block drives them
+* The clock stops at 17 us, after READY, as the port rules allow. Its edges set most of the time
+* steps, and the windows read the same with it running (design notes, CPU time of the sign-off).
 vclk clks 0 pulse({vdd} 0 0.25u 2n 2n 248n 500n)
 vrst rsts 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
 ven ens 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
-xiclk clks 0 0 vin vin clk sky130_fd_sc_hd__inv_1
+vrun runs 0 pwl(0 {vdd} 17u {vdd} 17.002u 0)
+xiclk clks runs 0 0 vin vin clk sky130_fd_sc_hd__nand2_1
 xirst rsts 0 0 vin vin rst_n sky130_fd_sc_hd__inv_1
 xien ens 0 0 vin vin en sky130_fd_sc_hd__inv_1
 
@@ -68,7 +71,8 @@ iheavy vout 0 0
 save v(vout) v(ready) v(t0) v(t1) v(t2) v(t3) v(t4) i(vsup)
 
 * cold start and search by the logic, 0.1 mA, then 10 mA
-tran 5n 34u
+* Steps of up to 10 ns once the clock has stopped; the edges still get their own
+tran 5n 34u 0 10n
 meas tran v_0m1 avg v(vout) from=19u to=24u
 meas tran v_10m avg v(vout) from=29u to=34u
 meas tran top_0m1 max v(vout) from=19u to=24u
@@ -126,6 +130,10 @@ alter iheavy dc = 0
 op
 let vlight = v(vout)
 set vlight = $&vlight
+let elight = v(xcore.vfb) - v(xcore.vrs)
+set elight = $&elight
+let divider = (v(vout)/(2*v(xcore.vfb)) - 1)*100
+echo "divider_pct = $&divider"
 echo "vout_search_0m1_v = $vlight"
 echo "vout_search_10m_v = $vheavy"
 let inside = ($vlight gt 1.08)*($vlight lt 1.32)*($vheavy gt 1.08)*($vheavy lt 1.32)
@@ -134,16 +142,21 @@ if $searched and inside
   echo "load_reg_pct = $&regulation"
 end
 
-* then one code at a time from the searched one toward the crossing of 1.2 V
+* then one code at a time from the searched one toward A1's own null, VFB = VRS
+* The search sees A1's inputs, not the divider, so its error is taken against the code at which
+* VFB meets VRS in the regulated state. The divider's ratio error is printed apart (divider_pct),
+* and VOUT's own null is extrapolated from the same two codes for information.
 * Far codes are left alone: at ff_105C_1v98 the solver found VOUT at VIN there in two of 8
 * samples, and every operating point off the regulated range voids the figure.
 set good = 1
-let up = $vlight lt 1.2
+let up = $elight lt 0
 set up = $&up
 set now = $found
 set vnow = $vlight
+set enow = $elight
 set next = $found
 set vnext = $vlight
+set enext = $elight
 set crossed = 0
 let inside = ($vlight gt 1.08)*($vlight lt 1.32)
 if inside eq 0
@@ -168,18 +181,21 @@ repeat 31
       op
       let vnext = v(vout)
       set vnext = $&vnext
-      echo "vout at code $next = $vnext"
+      let enext = v(xcore.vfb) - v(xcore.vrs)
+      set enext = $&enext
+      echo "vout at code $next = $vnext, vfb - vrs = $enext"
       let inside = ($vnext gt 1.08)*($vnext lt 1.32)
       if inside eq 0
         set good = 0
         set crossed = 1
       else
-        let over = ($vnext ge 1.2) eq $up
+        let over = ($enext ge 0) eq $up
         if over
           set crossed = 1
         else
           set now = $next
           set vnow = $vnext
+          set enow = $enext
         end
       end
     end
@@ -189,19 +205,27 @@ if $up
   set low = $now
   set vlow = $vnow
   set vhigh = $vnext
+  set elow = $enow
+  set ehigh = $enext
 else
   set low = $next
   set vlow = $vnext
   set vhigh = $vnow
+  set elow = $enext
+  set ehigh = $enow
 end
 
 * no bracket, a second state or no finished search: no figure
 if $good
-  let nullcode = $low + (1.2 - $vlow)/($vhigh - $vlow)
+  let nullcode = $low - $elow/($ehigh - $elow)
+  let voutnull = $low + (1.2 - $vlow)/($vhigh - $vlow)
   echo "null_code = $&nullcode"
+  echo "vout_null_code = $&voutnull"
   if $searched
     let searcherror = $found - nullcode
     echo "search_error_lsb = $&searcherror"
+    let vouterror = $found - voutnull
+    echo "vout_null_error_lsb = $&vouterror"
   end
 end
 .endc

@@ -21,7 +21,8 @@ xdut vin 0 vref vout clk en rst_n ready birate_ldo
 
 .control
 save v(vout) v(ready) i(vsup)
-tran 5n 50u
+* steps of up to 10 ns, the edges get their own
+tran 5n 50u 0 10n
 meas tran isup avg i(vsup) from=45u to=50u
 meas tran ready_end find v(ready) at=50u
 meas tran vout_end avg v(vout) from=45u to=50u

@@ -39,7 +39,8 @@ sleak xdut.xcore.vfilt vpd leakc 0 swleak
 
 .control
 save v(vout) v(en) v(ready) i(vsup) v(xdut.xcore.vfilt)
-tran 5n 76u
+* steps of up to 10 ns, the edges get their own
+tran 5n 76u 0 10n
 write start.raw v(vout) v(en) v(ready) i(vsup)
 meas tran vfilt_wake find v(xdut.xcore.vfilt) at=24.9u
 meas tran vfilt_wake_leak find v(xdut.xcore.vfilt) at=39.9u
