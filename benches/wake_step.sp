@@ -29,7 +29,8 @@ iload vout 0 pwl(0 0 25.3u 0 26.3u 9.5m)
 
 .control
 save v(vout) v(ready) v(en) v(xdut.preset) v(xdut.a2en)
-tran 5n 36u
+* steps of up to 10 ns, the edges get their own
+tran 5n 36u 0 10n
 meas tran t_ready when v(ready)=0.9 rise=2
 meas tran vpre avg v(vout) from=24.8u to=25.3u
 meas tran vmin min v(vout) from=25.3u to=36u
