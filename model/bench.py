@@ -18,8 +18,8 @@ STEP_LOAD_RESISTOR = 2.4e3
 SAMPLES, SAMPLE_SEED = 16, 1000
 STARTS, START_SEED = 1000, 1
 
-# The comparator's memory is not simulated here, because a1_cmp's DC sweeps take minutes. Its
-# largest wrong read at the 0.5 us strobe over every corner and crossing is 0.25 LSB.
+# The comparator's memory is typed here, not taken from a1_cmp. 0.25 LSB was the largest wrong
+# read with the fixed-threshold latch; the latch with the held reference reads 0.1 LSB or less.
 MEMORY_LSB = 0.25
 
 
