@@ -2,7 +2,7 @@
 .include spice/ldo_core.spice
 .include spice/ldo_logic.spice
 
-* The core and the logic are wired as in birate_ldo, with a kit mux on the controls that the
+* The core and the logic are wired as in birate_ldo, with a selector on the controls that the
 * regulated state needs at another level than the reset logic gives (below). With SEL
 * low the logic drives the core through the whole transient. After it, SEL high hands the
 * controls to the bench, which holds the regulated state at its own code, so the code that nulls
@@ -31,26 +31,36 @@ xlogic vin 0 clk en rst_n q lt0 lt1 lt2 lt3 lt4 half cal eq strobe lhold la2en p
 * These levels are static through the transient and only the operating points read them, so they
 * come from the bench's sources with no kit buffer, which would cost transient time for nothing.
 vsel sel 0 0
+vselb selb 0 {vdd}
 vt0 bt0 0 0
 vt1 bt1 0 0
 vt2 bt2 0 0
 vt3 bt3 0 0
 vt4 bt4 0 0
 
-* control muxes
+* control selectors
+* Two kit transmission gates a control, the logic's while SEL is low and the bench's while it is
+* high. Ten kit mux2_1 cells did the same but took a quarter more transient time than the IP alone.
 * HALF, CAL, EQ, STROBE, PRESET and BLEED go straight to the core. In the operating points every
 * source takes its value at time zero, so RST_N is low and the logic's reset decode holds these
-* low, as the regulated state needs. Muxes on them would only add to the transient's time.
-xmen lenbuf vin sel 0 0 vin vin enc sky130_fd_sc_hd__mux2_1
-xmt0 lt0 bt0 sel 0 0 vin vin t0 sky130_fd_sc_hd__mux2_1
-xmt1 lt1 bt1 sel 0 0 vin vin t1 sky130_fd_sc_hd__mux2_1
-xmt2 lt2 bt2 sel 0 0 vin vin t2 sky130_fd_sc_hd__mux2_1
-xmt3 lt3 bt3 sel 0 0 vin vin t3 sky130_fd_sc_hd__mux2_1
-xmt4 lt4 bt4 sel 0 0 vin vin t4 sky130_fd_sc_hd__mux2_1
-xmhold lhold 0 sel 0 0 vin vin hold sky130_fd_sc_hd__mux2_1
-xma2en la2en vin sel 0 0 vin vin a2en sky130_fd_sc_hd__mux2_1
-xmssen lssen vin sel 0 0 vin vin ssen sky130_fd_sc_hd__mux2_1
-xmssby lssbyp vin sel 0 0 vin vin ssbyp sky130_fd_sc_hd__mux2_1
+* low, as the regulated state needs.
+.subckt tb_select LOGIC BENCH SEL SELB OUT VIN VSS
+* about 3 kOhm into the core's gate inputs, well under a nanosecond with their tens of fF
+xnl LOGIC SELB OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpl LOGIC SEL OUT VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb BENCH SEL OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb BENCH SELB OUT VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends tb_select
+xmen lenbuf vin sel selb enc vin 0 tb_select
+xmt0 lt0 bt0 sel selb t0 vin 0 tb_select
+xmt1 lt1 bt1 sel selb t1 vin 0 tb_select
+xmt2 lt2 bt2 sel selb t2 vin 0 tb_select
+xmt3 lt3 bt3 sel selb t3 vin 0 tb_select
+xmt4 lt4 bt4 sel selb t4 vin 0 tb_select
+xmhold lhold 0 sel selb hold vin 0 tb_select
+xma2en la2en vin sel selb a2en vin 0 tb_select
+xmssen lssen vin sel selb ssen vin 0 tb_select
+xmssby lssbyp vin sel selb ssbyp vin 0 tb_select
 
 xcore vin 0 vref vout enc t0 t1 t2 t3 t4 half cal eq strobe hold a2en preset ssen ssbyp bleed q
 + ldo_core
@@ -115,6 +125,7 @@ reset
 let supply = @vsup[dc]
 set supply = $&supply
 alter vsel dc = $supply
+alter vselb dc = 0
 set code = $found
 let weight = 1
 foreach source vt0 vt1 vt2 vt3 vt4
