@@ -487,7 +487,7 @@ def draw_trimdac(layout, kit):
 # A unit named "dummy" has gate, source and drain on its row's body net, so that LVS drops it.
 # Edit these rows as A1 changes: w is the finger width, so w times fingers is the instance's width.
 def input_unit(name):
-    return (name, "ITP", "inp", "tail", 10, 2.67, 3) if name.startswith("xm1") else (name, "ITN", "VRS", "tail", 10, 2.67, 3)
+    return (name, "d1", "inp", "tail", 10, 2.67, 3) if name.startswith("xm1") else (name, "d2", "VRS", "tail", 10, 2.67, 3)
 
 
 def bias_units(pattern, names):
@@ -499,29 +499,36 @@ def bias_units(pattern, names):
     return units + [BIAS_DUMMY]
 
 
-PAIR_DUMMY = ("dummy", "tail", "tail", "tail", 10, 2.67, 1)
-MIRROR_DUMMY = ("dummy", "VSS", "VSS", "VSS", 3, 3, 1)
+PAIR_DUMMY = ("dummy", "VIN", "VIN", "VIN", 10, 2.67, 1)
+CASCODE_DUMMY = ("dummy", "VIN", "VIN", "VIN", 10, 2, 1)
+MIRROR_DUMMY = ("dummy", "VSS", "VSS", "VSS", 12, 6, 1)
 BIAS_DUMMY = ("dummy", "VIN", "VIN", "VIN", 8, 4, 1)
 BIAS_NAMES = {"T": ["xtail%d" % index for index in range(10)], "B": ["xmpb%d" % index for index in range(8)],
               "I": ["xmi6_%d" % index for index in range(8)], "L": ["xmpl"], "C": ["xmcn"]}
 A1_ROWS = [
     # lvt mirror in common centroid, then M6
-    ("n", "VSS", True, [MIRROR_DUMMY, ("xm3a", "a3", "ITN", "VSS", 3, 3, 2), ("xm4a", "a4", "ITN", "VSS", 3, 3, 2),
-                        ("xm4b", "a4", "ITN", "VSS", 3, 3, 2), ("xm3b", "a3", "ITN", "VSS", 3, 3, 2), MIRROR_DUMMY,
-                        ("xm6", "CMP", "ITP", "s6", 4, 1, 4)]),
-    # cascodes interleaved, the limiter and the small switches
-    ("n", "VSS", False, [("xc3", "ITN", "VCN", "a3", 3, 1, 1), ("xc4", "ITP", "VCN", "a4", 3, 1, 2),
-                         ("xc3", "ITN", "VCN", "a3", 3, 1, 2), ("xc4", "ITP", "VCN", "a4", 3, 1, 2),
-                         ("xc3", "ITN", "VCN", "a3", 3, 1, 1),
-                         ("xml", "s6", "ITRK", "VSS", 3.75, 1, 4), ("xmnl", "ITRK", "ITRK", "VSS", 0.5, 1, 1),
-                         ("xdcn", "VCN", "VCN", "VSS", 0.5, 4, 1), ("xsc", "mz", "calb", "ITP", 2, 0.15, 2),
+    ("n", "VSS", True, [MIRROR_DUMMY, ("xm3a", "a3", "ITN", "VSS", 12, 6, 1), ("xm4a", "a4", "ITN", "VSS", 12, 6, 1),
+                        ("xm4b", "a4", "ITN", "VSS", 12, 6, 1), ("xm3b", "a3", "ITN", "VSS", 12, 6, 1), MIRROR_DUMMY,
+                        ("xm6", "CMP", "ITP", "s6", 8, 1, 8)]),
+    # mirror cascodes interleaved
+    ("n", "VSS", False, [("xc3", "ITN", "VCN", "a3", 12, 4, 1), ("xc4", "ITP", "VCN", "a4", 12, 4, 2),
+                         ("xc3", "ITN", "VCN", "a3", 12, 4, 2), ("xc4", "ITP", "VCN", "a4", 12, 4, 2),
+                         ("xc3", "ITN", "VCN", "a3", 12, 4, 1)]),
+    # the limiter, the cascode biases and the small switches
+    ("n", "VSS", False, [("xml", "s6", "ITRK", "VSS", 7.5, 1, 8), ("xmnl", "ITRK", "ITRK", "VSS", 2, 1, 1),
+                         ("xsbc", "VBC", "VCN", "VSS", 0.75, 8, 1),
+                         ("xdcn", "VCN", "VCN", "VSS", 0.75, 4, 1), ("xsc", "mz", "calb", "ITP", 2, 0.15, 2),
                          ("xson", "CMP", "con", "GATE", 2.5, 0.15, 2), ("xccn", "mc", "CAL", "CMP", 0.42, 0.15, 1),
                          ("xclx", "ITP", "enb", "VSS", 0.42, 0.15, 1), ("xcll", "ITRK", "enb", "VSS", 0.42, 0.15, 1),
                          ("xsfn", "VFB", "calb", "inp", 2, 0.15, 1), ("xsrn", "VREF", "CAL", "inp", 2, 0.15, 1),
                          ("xeqn", "ITP", "eqs", "ITN", 0.42, 0.15, 1), ("xdn", "ITP", "dio", "CMP", 0.42, 0.15, 1)]),
-    # input pair in common centroid over two rows, dummies at the ends
-    ("p", "tail", True, [PAIR_DUMMY] + [input_unit(name) for name in ("xm1a", "xm2a", "xm2b", "xm1b")] + [PAIR_DUMMY]),
-    ("p", "tail", True, [PAIR_DUMMY] + [input_unit(name) for name in ("xm2c", "xm1c", "xm1d", "xm2d")] + [PAIR_DUMMY]),
+    # pair cascodes interleaved, and their gate's diode
+    ("p", "VIN", True, [CASCODE_DUMMY, ("xc1", "ITP", "VBC", "d1", 10, 2, 2), ("xc2", "ITN", "VBC", "d2", 10, 2, 2),
+                        ("xc2b", "ITN", "VBC", "d2", 10, 2, 2), ("xc1b", "ITP", "VBC", "d1", 10, 2, 2), CASCODE_DUMMY,
+                        ("xdbc", "VBC", "VBC", "tail", 0.42, 4, 1)]),
+    # input pair in common centroid over two rows, dummies at the ends, in a well on VIN
+    ("p", "VIN", True, [PAIR_DUMMY] + [input_unit(name) for name in ("xm1a", "xm2a", "xm2b", "xm1b")] + [PAIR_DUMMY]),
+    ("p", "VIN", True, [PAIR_DUMMY] + [input_unit(name) for name in ("xm2c", "xm1c", "xm1d", "xm2d")] + [PAIR_DUMMY]),
     # bias units interleaved over three rows, dummies at the ends, then the small pfets
     ("p", "VIN", False, bias_units("T B I T B I T B I T", BIAS_NAMES)),
     ("p", "VIN", False, bias_units("I T B C T L B T I", BIAS_NAMES)
@@ -547,10 +554,10 @@ A1_GATES = [
 PIN_PLACES = {"sky130_fd_sc_hd__inv_1": {"A": (0.445, 1.19), "Y": (0.905, 1.85)},
               "sky130_fd_sc_hd__nor2_1": {"B": (0.26, 1.2), "Y": (0.68, 0.575), "A": (1.12, 1.2)}}
 A1_NETS = ["VIN", "VSS", "EN", "CAL", "EQ", "VFB", "VREF", "VRS", "GATE", "CMP", "IB", "ITP", "ITN", "ITRK",
-           "enb", "calb", "eqb", "con", "conb", "tail", "inp", "s6", "mc", "a3", "a4", "VCN", "mz",
+           "enb", "calb", "eqb", "con", "conb", "tail", "inp", "s6", "mc", "a3", "a4", "VCN", "mz", "d1", "d2", "VBC",
            "dio", "diob", "eqs", "eqsb"]
 A1_PORTS = A1_NETS[:14]
-MILLER_SIDE = 35.4
+MILLER_SIDE = 37.4
 NULLING_LENGTH = 3.0
 
 

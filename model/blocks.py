@@ -20,7 +20,7 @@ def circuit(path, root, parameters=None):
 
 def a1_probes(text):
     """ngspice expressions for A1's small-signal figures, found by net in either netlist."""
-    pair = netlist.mosfets(text, "ldo_a1", "sky130_fd_pr__pfet_01v8_lvt", "itp", "inp")
+    pair = netlist.mosfets(text, "ldo_a1", "sky130_fd_pr__pfet_01v8_lvt", "d1", "inp")
     m6 = netlist.mosfets(text, "ldo_a1", "sky130_fd_pr__nfet_01v8_lvt", "cmp", "itp")
     i6 = netlist.mosfets(text, "ldo_a1", "sky130_fd_pr__pfet_01v8", "cmp", "ib", "vin")
     switch = netlist.mosfets(text, "ldo_a1", "sky130_fd_pr__nfet_01v8", "mz", "calb", "itp")
