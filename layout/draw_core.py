@@ -501,23 +501,23 @@ def bias_units(pattern, names):
 
 PAIR_DUMMY = ("dummy", "VIN", "VIN", "VIN", 10, 2.67, 1)
 CASCODE_DUMMY = ("dummy", "VIN", "VIN", "VIN", 10, 2, 1)
-MIRROR_DUMMY = ("dummy", "VSS", "VSS", "VSS", 12, 6, 1)
+MIRROR_DUMMY = ("dummy", "VSS", "VSS", "VSS", 12, 3, 1)
 BIAS_DUMMY = ("dummy", "VIN", "VIN", "VIN", 8, 4, 1)
 BIAS_NAMES = {"T": ["xtail%d" % index for index in range(10)], "B": ["xmpb%d" % index for index in range(8)],
               "I": ["xmi6_%d" % index for index in range(8)], "L": ["xmpl"], "C": ["xmcn"]}
 A1_ROWS = [
     # lvt mirror in common centroid, then M6
-    ("n", "VSS", True, [MIRROR_DUMMY, ("xm3a", "a3", "ITN", "VSS", 12, 6, 1), ("xm4a", "a4", "ITN", "VSS", 12, 6, 1),
-                        ("xm4b", "a4", "ITN", "VSS", 12, 6, 1), ("xm3b", "a3", "ITN", "VSS", 12, 6, 1), MIRROR_DUMMY,
-                        ("xm6", "CMP", "ITP", "s6", 8, 1, 8)]),
+    ("n", "VSS", True, [MIRROR_DUMMY, ("xm3a", "a3", "ITN", "VSS", 12, 3, 2), ("xm4a", "a4", "ITN", "VSS", 12, 3, 2),
+                        ("xm4b", "a4", "ITN", "VSS", 12, 3, 2), ("xm3b", "a3", "ITN", "VSS", 12, 3, 2), MIRROR_DUMMY,
+                        ("xm6", "CMP", "ITP", "s6", 6, 1, 8)]),
     # mirror cascodes interleaved
-    ("n", "VSS", False, [("xc3", "ITN", "VCN", "a3", 12, 4, 1), ("xc4", "ITP", "VCN", "a4", 12, 4, 2),
-                         ("xc3", "ITN", "VCN", "a3", 12, 4, 2), ("xc4", "ITP", "VCN", "a4", 12, 4, 2),
-                         ("xc3", "ITN", "VCN", "a3", 12, 4, 1)]),
+    ("n", "VSS", False, [("xc3", "ITN", "VCN", "a3", 6, 2, 1), ("xc4", "ITP", "VCN", "a4", 6, 2, 2),
+                         ("xc3", "ITN", "VCN", "a3", 6, 2, 2), ("xc4", "ITP", "VCN", "a4", 6, 2, 2),
+                         ("xc3", "ITN", "VCN", "a3", 6, 2, 1)]),
     # the limiter, the cascode biases and the small switches
-    ("n", "VSS", False, [("xml", "s6", "ITRK", "VSS", 7.5, 1, 8), ("xmnl", "ITRK", "ITRK", "VSS", 2, 1, 1),
-                         ("xsbc", "VBC", "VCN", "VSS", 0.75, 8, 1),
-                         ("xdcn", "VCN", "VCN", "VSS", 0.75, 4, 1), ("xsc", "mz", "calb", "ITP", 2, 0.15, 2),
+    ("n", "VSS", False, [("xml", "s6", "ITRK", "VSS", 3.75, 1, 4), ("xmnl", "ITRK", "ITRK", "VSS", 0.5, 1, 1),
+                         ("xsbc", "VBC", "VCN", "VSS", 0.5, 8, 1),
+                         ("xdcn", "VCN", "VCN", "VSS", 0.5, 4, 1), ("xsc", "mz", "calb", "ITP", 2, 0.15, 2),
                          ("xson", "CMP", "con", "GATE", 2.5, 0.15, 2), ("xccn", "mc", "CAL", "CMP", 0.42, 0.15, 1),
                          ("xclx", "ITP", "enb", "VSS", 0.42, 0.15, 1), ("xcll", "ITRK", "enb", "VSS", 0.42, 0.15, 1),
                          ("xsfn", "VFB", "calb", "inp", 2, 0.15, 1), ("xsrn", "VREF", "CAL", "inp", 2, 0.15, 1),
@@ -557,7 +557,7 @@ A1_NETS = ["VIN", "VSS", "EN", "CAL", "EQ", "VFB", "VREF", "VRS", "GATE", "CMP",
            "enb", "calb", "eqb", "con", "conb", "tail", "inp", "s6", "mc", "a3", "a4", "VCN", "mz", "d1", "d2", "VBC",
            "dio", "diob", "eqs", "eqsb"]
 A1_PORTS = A1_NETS[:14]
-MILLER_SIDE = 37.4
+MILLER_SIDE = 35.4
 NULLING_LENGTH = 3.0
 
 

@@ -79,34 +79,35 @@ xc1b ITP VBC d1 VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.6 p
 xc2 ITN VBC d2 VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xc2b ITN VBC d2 VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
-* cascode gate, one diode below the tail, 0.37 to 0.62 uA taken from the tail
-* The pair keeps VSG(diode) - VSG(cascode) at every common mode: 0.21, 0.26 and 0.30 V at ss, tt
+* cascode gate, one diode below the tail, 0.35 to 0.59 uA taken from the tail
+* The pair keeps VSG(diode) - VSG(cascode) at every common mode: 0.20, 0.26 and 0.29 V at ss, tt
 * and ff, against VDS,sat of 0.055 to 0.11 V. A shorter diode (l = 1) left the pair 0.10 V at ss
 * and 0.11 V at ff, where its gds rose tenfold.
 xdbc VBC VBC tail VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsbc VBC VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=8 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xsbc VBC VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * mirror cascodes
-* gate at VCN near 0.8 V, so the mirror keeps 0.12 to 0.21 V of VDS
-* At ff and 0.1 mA ITP is lowest (0.38 V) and the ITP side's cascode is left 0.13 V. w/l = 12 at
-* l = 4 keeps its gm/gds there; w = 8 at l = 2 raised its VDS,sat and gave 54 dB.
-xc3 ITN VCN a3 VSS sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.9 as=13.9 pd=97 ps=97
-xc4 ITP VCN a4 VSS sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.9 as=13.9 pd=97 ps=97
+* gate at VCN near 0.8 V, so the mirror keeps 0.14 to 0.22 V of VDS
+* l = 2 for the ITP side at ff and 0.1 mA, where ITP is lowest (about 0.4 V). w = 8 raised its
+* VDS,sat and gave 54 dB there.
+xc3 ITN VCN a3 VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xc4 ITP VCN a4 VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
 
 * cascode bias
-* VCN is a long nfet diode at 1 uA, VGS of a cascode plus 0.12 to 0.21 V
-* w = 0.75 rather than 0.5 takes 20 mV off the mirror's VDS at ff, where ITP has least room
+* VCN is a long nfet diode at 1 uA, VGS of a cascode plus 0.14 to 0.22 V
 xmcn VCN IB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xdcn VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=4 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xdcn VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* mirror load, diode on the inverting side, 5 uA a side, VDS 0.12 to 0.21 V
-* lvt, like M6, keeps ITN near ITP; l = 6 for the mirror's output resistance under its cascode
+* mirror load, diode on the inverting side, 5 uA a side, VDS 0.14 to 0.22 V
+* The hold equalises ITP to ITN, so ITN must sit at M6's trip. w/l = 8 at M6's w = 48 puts it
+* 1 to 4 mV above the trip at the three corners (a1_offset); w/l = 2 left it 66 mV above, and the
+* wake then overshot by 150 mV at ss (start, 0.1 mA).
 * The trim DAC feeds ITP (the first-stage output) and ITN (the diode side), so a larger code
 * raises ITP and lowers CMP
-xm3a a3 ITN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xm3b a3 ITN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xm4a a4 ITN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xm4b a4 ITN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xm3a a3 ITN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xm3b a3 ITN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xm4a a4 ITN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.6 ps=48.6
+xm4b a4 ITN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.6 ps=48.6
 
 * first-stage equaliser, ITP to ITN while EQ is high out of calibration (the hold before bias good)
 xeqn ITP eqs ITN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -121,25 +122,24 @@ xdn ITP dio CMP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xdp ITP diob CMP VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * second stage, 8 uA at no load to about 50 uA at 10 mA
-* w = 64 holds ITP at 0.62 V at ss and 10 mA (0.72 V with w = 16). Above about 0.64 V there the
+* w = 48 holds ITP at 0.65 V at ss and 10 mA (0.72 V with w = 16). Above about 0.64 V there the
 * trim DAC's nfet steering switches run out of gate drive and ITP's load falls to a few MOhm.
-xm6 CMP ITP s6 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=18.6 as=18.6 pd=129 ps=129
+* A wider M6 slows ITP after EQ (its Miller capacitance) and lowers ITP at ff and 0.1 mA, where
+* the mirror's cascode needs the room.
+xm6 CMP ITP s6 VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.9 as=13.9 pd=97.2 ps=97.2
 
 * sink limiter, 30 times ITRK: 30 uA (about 3 I6) at no load, about 100 uA at 10 mA
 * It follows the load through ITRK, so the limiter stays in triode under M6's steady current at
-* every load and still caps the falling edge near 3 I6 once the load is light. Both devices are
-* four times the first build's, which halves the limiter's drop under M6 (20 mV at ss and 10 mA)
-* and takes that much off ITP.
-xml s6 ITRK VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=121 ps=121
-xmnl ITRK ITRK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* every load and still caps the falling edge near 3 I6 once the load is light
+xml s6 ITRK VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.6 ps=30.6
+xmnl ITRK ITRK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * Miller capacitor
-* Cc = 2.8 pF (37.4 um square) sets K_i = gm1 beta / Cc, and the ramp's error at the end of the
+* Cc = 2.5 pF (35.4 um square) sets K_i = gm1 beta / Cc, and the ramp's error at the end of the
 * falling edge, where gm_p is smallest, is about dI/dt / (gm_p K_i). 4 pF gave 77 mV of overshoot
-* at tt and 2.5 pF 60 mV (loadstep, schematic). The cascoded pair's gm1 is about 10 % higher at
-* ff, and 2.5 pF with it left 46.5 deg at ff and 0.1 mA, so Cc follows gm1. The bottom plate is on
-* CMP, where M6 drives its 0.24 pF.
-xcc mc CMP sky130_fd_pr__cap_mim_m3_1 w=37.4 l=37.4
+* at tt and 2.5 pF 60 mV, with the phase margin at ss 10 mA and ff 1 mA unchanged within 1 deg
+* (loadstep and loop, schematic). The bottom plate is on CMP, where M6 drives its 0.24 pF.
+xcc mc CMP sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
 
 * nulling resistor, 3.9 kOhm of poly at tt in series with a wide switch
 * The switch alone (nfet w=1 l=1) was the resistor at first: 13 kOhm at tt but 114 kOhm at
