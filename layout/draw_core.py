@@ -557,7 +557,7 @@ A1_NETS = ["VIN", "VSS", "EN", "CAL", "EQ", "VFB", "VREF", "VRS", "GATE", "CMP",
            "enb", "calb", "eqb", "con", "conb", "tail", "inp", "s6", "mc", "a3", "a4", "VCN", "mz", "d1", "d2", "VBC",
            "dio", "diob", "eqs", "eqsb"]
 A1_PORTS = A1_NETS[:14]
-MILLER_SIDE = 35.4
+MILLER_SIDE = 37.4
 NULLING_LENGTH = 3.0
 
 

@@ -135,11 +135,12 @@ xml s6 ITRK VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.6 ps=
 xmnl ITRK ITRK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * Miller capacitor
-* Cc = 2.5 pF (35.4 um square) sets K_i = gm1 beta / Cc, and the ramp's error at the end of the
+* Cc = 2.8 pF (37.4 um square) sets K_i = gm1 beta / Cc, and the ramp's error at the end of the
 * falling edge, where gm_p is smallest, is about dI/dt / (gm_p K_i). 4 pF gave 77 mV of overshoot
-* at tt and 2.5 pF 60 mV, with the phase margin at ss 10 mA and ff 1 mA unchanged within 1 deg
-* (loadstep and loop, schematic). The bottom plate is on CMP, where M6 drives its 0.24 pF.
-xcc mc CMP sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
+* at tt and 2.5 pF 60 mV (loadstep, schematic). With the cascoded first stage A1's DC gain at no
+* load rose from 74 to 105 dB, and 2.5 pF then left 25.8 deg at tt with no load (28.8 before),
+* so Cc grew with it. The bottom plate is on CMP, where M6 drives its 0.24 pF.
+xcc mc CMP sky130_fd_pr__cap_mim_m3_1 w=37.4 l=37.4
 
 * nulling resistor, 3.9 kOhm of poly at tt in series with a wide switch
 * The switch alone (nfet w=1 l=1) was the resistor at first: 13 kOhm at tt but 114 kOhm at
