@@ -1160,3 +1160,107 @@ out of the band. The whole run read 9.2 to 12.3 us from the high starts at tt_27
 at ss_n40C_1v62 (recover, 0.1 mA), against 2.5 to 4.5 us before the change. The override now ties
 VFILT to VOUT through an lvt transmission gate of its own in ``ldo_core``, beside the filter, and
 the high starts at tt read 3.0 to 3.7 us again (7.7 us from 0.6 V).
+
+A1's first stage short of 60 dB
+-------------------------------
+
+Load regulation at the searched code was -0.173, -0.191 and -0.209 % from 0.1 to 10 mA at tt, ss
+and ff (trim_check, extracted core), because M6's VGS rises about 0.16 V as I6 follows the load
+and the first stage divided it by only about 43 dB. The pair's own output resistance set that
+figure.
+
+The ``a1_gain`` bench now reads the first stage in the regulated core, with a probe source in
+series with A1's VFB input, as ``|v(itp)| / |v(vfb) - v(vrs)|`` at 1 Hz, and prints it only when
+VOUT is regulated and 0.1 Hz agrees within 0.1 dB. Two traps came up on the way. With the AC
+source on VREF, the common mode moved with the signal, and with VIN behind the supply's 0.5 Ohm,
+the load's AC current moved VIN, whose path into ITP outweighed the tiny closed-loop input at
+10 mA. VIN is now held stiff in this bench. On the tree before the change (extracted A1) it read:
+
+==================  ==============  ==============
+Corner              0.1 mA (dB)     10 mA (dB)
+==================  ==============  ==============
+tt_27C_1v80         43.7            42.6
+ss_n40C_1v62        43.2            23.4
+ff_105C_1v98        42.5            38.0
+ss, 4 samples       43.0 to 43.4    27.9 to 42.7
+==================  ==============  ==============
+
+The 23.4 dB at ss and 10 mA is the trim DAC, not A1. ITP sits at 0.72 V there, and the DAC's nfet
+steering switches, with their gates at VIN = 1.62 V, run out of gate drive. With its outputs
+replaced by ideal copies of their DC currents the same state gives 65.6 dB (cascoded pair,
+schematic). Swept alone at ss and -40 C, the DAC's output conductance on ITP at code 16 is 8 nS up
+to 0.60 V, 17 nS at 0.66 V, 92 nS at 0.70 V and 760 nS at 0.72 V.
+
+Cascode on the pair
+~~~~~~~~~~~~~~~~~~~
+
+We kept the telescopic form, since a folded stage needs about twice the tail in its folded
+branches to slew ITP upward at A1's full current, and the quiescent budget has 0.3 uA left. Each
+side of the pair got two pfet_01v8_lvt cascodes of w = 20, l = 2. Their gate (VBC) hangs one
+narrow diode below the tail, with 0.35 to 0.59 uA taken from the tail by an nfet on VCN, so the
+pair keeps VSG(diode) - VSG(cascode) at any common mode and no supply current is added. Each step
+and what it gave (schematic, dB at 0.1 / 10 mA):
+
+=====================================================  ==========  ==========  ==========
+Step                                                   tt          ss          ff
+=====================================================  ==========  ==========  ==========
+Cascodes w = 15 l = 1, well on the tail, diode l = 2    64.1/60.4   64.0/47.2   54.2/38.0
+M6 w = 48 (ITP 70 mV lower), diode w = 1 l = 1          .           26.5/24.8   27.2/25.8
+Diode w = 0.42 l = 1                                    .           55.4/54.3   45.8/42.1
+Diode l = 2                                             64.3/63.2   64.1/62.7   56.8/49.0
+Pair and cascodes in a well on VIN, cascodes l = 2      65.5/65.6   65.3/63.9   60.4/63.6
+Diode l = 4, mirror cascodes w = 24 l = 2               70.5/70.6   70.0/67.9   62.3/67.2
+=====================================================  ==========  ==========  ==========
+
+The first row failed at ff because the tail sat at 0.89 V and the ITP cascode was in triode at
+10 mA, and at ss because ITP at 0.72 V took the DAC out. A wide diode left the pair 0.02 to 0.04 V
+and a short one 0.10 V, where its gds rose tenfold. The well on VIN lifts the tail by the body
+effect to 1.09 V at ff (1.35 V at ss, still 159 mV of tail margin at 1.62 V), and that made room
+for both the pair (0.19 to 0.30 V) and the cascode.
+
+The window for ITP
+~~~~~~~~~~~~~~~~~~
+
+ITP must stay above about 0.38 V at ff and 0.1 mA, where the mirror and its cascode need their
+VDS, and below about 0.62 V at ss and 10 mA for the DAC, allowing for its switches' mismatch.
+M6's VGS spreads about 0.26 V between those two cases whatever its width, so the window is about
+0.05 V short. What we tried against it:
+
+- M6 at w = 64 and 96, which lowers ITP at both ends. w = 96 met the ss samples (63.3 dB) but left
+  ff at 0.1 mA at 51.1 dB (ITP 0.36 V).
+- The limiter's pair four times wider, which halves its drop under M6 at 10 mA. It cost 4.5 deg
+  at ff and 0.1 mA (less degeneration of gm6) and 150 mV of wake overshoot (below).
+- VCN lower, and narrower mirror cascodes. Both squeezed the mirror at ff below 60 dB.
+- The mirror at w = 24 l = 3 (w/l = 8, see below) and cascodes at l = 2 or 4 kept ff at 0.1 mA at
+  62 to 66 dB.
+
+M6 at w = 64 with the wider limiter met every sample on the schematic, but the wake then
+overshot by 150 mV at ss and 0.1 mA (start), and the search ended 1 LSB lower at ss, since M6's
+Miller capacitance slows ITP after EQ. Those figures count for more than a row on the DAC's
+headroom, so M6 stays at w = 48 with the first limiter.
+
+A1's DC gain with no load rose from 74 to about 105 dB, and the loop with no external load lost
+3 deg at tt (25.8 against 28.8 deg, schematic), where it crosses on A1's zero alone. Cc went from
+2.5 to 2.8 pF, which gives 2 deg back and 31.3 deg on the extracted A1.
+
+The hold equalises ITP to ITN, so ITN must sit at M6's trip. With M6 at w = 48 or more and the
+mirror at w/l = 2, ITN stood 66 mV above the trip (a1_offset, tt), and the wake overshot. The
+mirror went to w = 24 l = 3 (the same 72 um2 a device), which puts ITN 1.9, -1.1 and 3.9 mV from
+the trip at tt, ss and ff.
+
+Result, extracted A1 in the schematic core (``a1_gain``):
+
+==================  ==============  ==============
+Corner              0.1 mA (dB)     10 mA (dB)
+==================  ==============  ==============
+tt_27C_1v80         70.8            70.8
+ss_n40C_1v62        70.0            67.1
+ff_105C_1v98        63.3            67.5
+ss, 4 samples       69.7 to 70.9    53.7 to 69.0
+==================  ==============  ==============
+
+The first_stage_gain row is met. The mismatch row is not (open): two of four samples at ss and
+10 mA read 53.7 and 54.5 dB with ITP at 0.65 to 0.66 V. Sample 4 of an earlier build read 75.5 dB
+with the DAC's outputs made ideal, so the DAC's switches set it. Steering switches that keep their
+drive at 0.7 V and 1.62 V (lvt nfets, or pfets to the rails) would close the window, and belong to
+the DAC.
