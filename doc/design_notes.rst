@@ -1264,3 +1264,36 @@ The first_stage_gain row is met. The mismatch row is not (open): two of four sam
 with the DAC's outputs made ideal, so the DAC's switches set it. Steering switches that keep their
 drive at 0.7 V and 1.62 V (lvt nfets, or pfets to the rails) would close the window, and belong to
 the DAC.
+
+With the cascoded A1 drawn (DRC and LVS clean, 20618 um2 against about 15600 before), the
+extracted A1 in the schematic core gives:
+
+=========================================  =======================  =======================
+Figure                                     Before                   Cascoded A1
+=========================================  =======================  =======================
+Load regulation, ss (trim_check)           -0.191 %                 -0.007 %
+Phase margin, tt / ss / ff at 0.1 mA       .                        59.7 / 65.9 / 56.2 deg
+Phase margin, ff at 1 mA                   49.3 deg                 52.6 deg
+Phase margin, no load, tt / ss / ff        . / 32.5 / .             31.3 / 33.2 / 35.2 deg
+Gain margin, ff at 6 mA                    10.7 dB                  11.1 dB
+Undershoot / overshoot, ss                 57.3 / 63.7 mV           63.3 / 61.7 mV
+Undershoot / overshoot, ff                 .                        34.3 / 48.5 mV
+Quiescent current, tt                      75.7 uA                  75.5 uA
+Tail margin, ss (a1_headroom)              .                        158 mV
+Trim half range / offset sigma, ss         .                        6.97 / 1.09 mV (6.4)
+Search error, ss (trim_check)              -3.73 LSB                -4.71 LSB
+=========================================  =======================  =======================
+
+The undershoot at ss is 3 mV above the aim of 60 mV, the price of Cc = 2.8 pF. The search at ss
+ends one code lower than before (code 11 against a null of 15.66). The comparator still reads CMP
+against the latch's fixed threshold, and the slower ITP after EQ (M6 three times wider, and the
+cascodes' capacitance) delays the read; the latch's output offset storage is the cure for both.
+
+Warm wake at ss and 10 mA (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The warm wake at ss_n40C_1v62 and 10 mA reads 4.97 us (start, extracted A1), against 2.97 us
+before. VOUT reaches 1.198 V about 1.3 us after EN, then sags to about 1.188 V near PRESET's fall
+and comes back only at READY. A pull-down on VBC through power-down did not change it. At 0.1 mA
+the wake reads 3.19 us with Cc = 2.5 pF and 3.45 us with 2.8 pF (3.22 us before). The cause is
+not found yet.
