@@ -1295,5 +1295,9 @@ Warm wake at ss and 10 mA (open)
 The warm wake at ss_n40C_1v62 and 10 mA reads 4.97 us (start, extracted A1), against 2.97 us
 before. VOUT reaches 1.198 V about 1.3 us after EN, then sags to about 1.188 V near PRESET's fall
 and comes back only at READY. A pull-down on VBC through power-down did not change it. At 0.1 mA
-the wake reads 3.19 us with Cc = 2.5 pF and 3.45 us with 2.8 pF (3.22 us before). The cause is
-not found yet.
+the wake reads 3.19 us with Cc = 2.5 pF and 3.44 us with 2.8 pF (3.22 us before), and VOUT
+peaks 96 mV above its final value with 2.8 pF (52 mV with 2.5 pF, about 55 mV before), above the
+plan's 1.26 V. The cold start stays at 12.4 and 12.5 us at 0.1 and 10 mA. The cause is not found
+yet; the wake's sensitivity to small changes in A1 (peaks from 8 to 154 mV over the variants
+tried at ss) points at the gate's crossing of the dead zone, which the cures of the warm-wake
+budget address.
