@@ -1604,3 +1604,66 @@ plan's 1.26 V. The cold start stays at 12.4 and 12.5 us at 0.1 and 10 mA. The ca
 yet; the wake's sensitivity to small changes in A1 (peaks from 8 to 154 mV over the variants
 tried at ss) points at the gate's crossing of the dead zone, which the cures of the warm-wake
 budget address.
+
+Search error against A1's own null
+----------------------------------
+
+The split of the search error by terms (above) showed that the divider's ratio error reaches the
+search error when the null is taken where VOUT crosses 1.2 V: up to -1.73 LSB in one sample at
+ss_n40C_1v62. The search sees A1's inputs only, and the accuracy table gives the divider a term
+of its own, so a search error taken against VOUT's null judges the divider twice and the search
+not at all. The function bench now walks the codes toward the one at which VFB meets VRS in the
+regulated state at 0.1 mA and takes the null there. It also prints the divider's ratio error at
+the searched code (``divider_pct``, VOUT over twice VFB, less one) and, for information, VOUT's
+own null extrapolated from the same two codes (``vout_null_code``, ``vout_null_error_lsb``). The
+accuracy row still holds VOUT itself, with every term in it.
+
+At tt_27C_1v80 (extracted core, the held latch, A1 as it was) the two nulls are 15.348 and
+15.518, so the divider stands at -0.016 % with no mismatch. We have not traced that part. Over
+the 24 samples of the accuracy row, with the held latch and A1 as it was:
+
+===================================  ==================  ==================  ==================
+Figure, 8 samples a corner           tt_27C_1v80         ss_n40C_1v62        ff_105C_1v98
+===================================  ==================  ==================  ==================
+search_error_lsb, nominal            +0.65               +0.46               +0.11
+search_error_lsb, samples            -0.09 to +0.57      -0.45 to +0.41      +0.14 to +1.21
+divider_pct, samples                 -0.047 to +0.132    -0.045 to +0.134    -0.051 to +0.126
+load_reg_pct, samples                -0.23 to -0.14      -0.79 to -0.14      -0.26 to -0.19
+vout_err_pct, samples                0.10 to 0.24        0.13 to 0.83        0.12 to 0.23
+===================================  ==================  ==================  ==================
+
+Two samples at ff (1 and 6) end one code high, +1.05 and +1.21 LSB, and at ss two samples print
+no accuracy figure: sample 1's 0.1 mA window moves 6.7 mV and sample 6's 1.1 mV. The worst
+accuracy figure, 0.83 % at ss sample 8, is its load regulation (-0.79 %), which the cascoded
+first stage of the next entries removes.
+
+CPU time, second pass
+---------------------
+
+The estimate above left little room for the corners, where a run costs up to a fifth more than at
+typical, and for a machine under load, where the same deck took 30 to 80 % more CPU time than it
+did alone. Three more cuts went in. Each was run at tt_27C_1v80 beside the deck before it, at the
+same time on the same machine, so the CPU times compare within a pair only:
+
+=================================================  ===========  ===========  ====================
+Change                                             Before (s)   After (s)    Figures
+=================================================  ===========  ===========  ====================
+function: clock stopped at 17 us, after READY,     164          136          the same to the last
+and steps of up to 10 ns                                                     digit printed
+function: kit transmission gates for the muxes     249          188          the same
+start: steps of up to 10 ns                        244          218          t_wake 2.0044 against
+                                                                             2.0047 us
+iq: steps of up to 10 ns                           134          124          the same
+wake_step: steps of up to 10 ns                    150          124          44.71 against 44.73 mV
+=================================================  ===========  ===========  ====================
+
+The clock may stop once READY is high (the pin table), and the start and iq benches already stop
+it. Its edges set most of the function bench's time steps, and with the clock stopped the steps
+were still held at 5 ns by the analysis' own default, which only the 10 ns ceiling lifts. The
+loadstep bench keeps 5 ns, since its undershoot is the main figure. The selectors are two kit
+transmission gates a control (about 3 kOhm), against the twelve transistors of a kit mux2_1.
+
+We also tried ngspice's default reltol of 1e-3 in place of 1e-4. The function bench read the same
+at tt and ss and took 20 % less time, and the start bench's times moved by 0.005 us at most. But
+the recover bench's final window at ss_n40C_1v62, 0.1 mA, from 1.4 V moved 0.99 mV against
+0.31 mV with 1e-4, next to the 1 mV rule of every flat window, so reltol stays at 1e-4.
