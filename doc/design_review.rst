@@ -474,15 +474,18 @@ simulated from their extracted netlists and the other blocks as schematics.
        The search is back at two cycles a bit, as the specification's calibration asks, with
        HALF on ITN and the diode kept: ``trim_check`` reads 14, 12 and 14 against nulls of 15.52,
        15.73 and 15.08 (-1.52, -3.73 and -1.07 LSB) at tt, ss and ff.
-     - open, listed (search_error, search_error_mismatch, a1_comparator_memory)
+       The latch with the held reference of G1 brings the nominal corners within 0.52 LSB of A1's
+       own null.
+     - nominal closed (G1); the samples open, listed (search_error_mismatch)
    * - D4
      - Load regulation is ten times its budget.
      - high
      - None in this change. The first stage's 37 dB sets it, and the trim does not move it.
      - ``trim_check``, load regulation at the searched code from 0.1 to 10 mA: -0.173, -0.191
        and -0.209 % at tt, ss and ff against 0.10 %, and -0.17 to -0.60 % over the 8 samples at
-       ss_n40C_1v62.
-     - open, listed (load_regulation)
+       ss_n40C_1v62. With the cascoded first stage of G2: -0.004 to -0.021 % over the 24 samples
+       of ``function``.
+     - closed (G2)
    * - E3
      - Diode-connecting M6 during EQ would undo the park phase, since the hold before bias good
        also drives A1's EQ.
@@ -528,3 +531,78 @@ simulated from their extracted netlists and the other blocks as schematics.
        at tt_27C_1v80: 32.7 deg with no load and 58.1 deg at 0.1 mA (33.3 and 57.8 before).
        ``iq`` at tt_27C_1v80: see the quiescent row.
      - closed
+
+Review of the build with the slow-error detector
+------------------------------------------------
+
+This reading took the whole build with the slow-error detector (findings G1 to G7, and H1 to H5
+from one reading of the plan's fourth revision). The rows below are those of the calibration
+comparator, A1's first stage, the sign-off's CPU time and the design notes; G3 to G5 and H1 to H4
+belong to the warm wake and are not built yet. Runs are ``signoff sim signoff/birate-ldo.toml
+BENCH`` at the corners of each row, with ldo_a1, ldo_a2, ldo_filter and ldo_trimdac extracted and
+the other blocks as schematics, on the tree with both the held-reference latch and the cascoded
+first stage unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 26 30 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+     - Status
+   * - G1
+     - The calibration comparator decides at a fixed CMP level (1.1 to 1.29 V) while M6's diode
+       connection leaves CMP near 0.53 V, so the search ends -1.52, -3.73 and -1.07 LSB off at tt,
+       ss and ff and -1.97 to -7.43 LSB over 8 samples at ss.
+     - high
+     - ``ldo_latch`` samples CMP on 0.25 pF while CAL and EQ are both high and decides on CMP's
+       departure from that level (lvt pfet StrongARM, precharged low). The switches' charge is a
+       fixed offset of +0.016 to +0.064 LSB. The search error is now taken against A1's own null
+       (VFB = VRS), since the divider's ratio error, up to 0.13 % in one sample, is a term of the
+       accuracy table of its own and the search cannot see it.
+     - ``a1_cmp`` with A1 as it was: resolution 2, 2 and none before, 0.05, 0.02 and 0.1 LSB after
+       at tt, ss and ff. With the cascoded first stage: 0.25 LSB at each corner (row limit 0.25).
+       ``function`` with A1 as it was, 24 samples: search error -0.45 to +1.21 LSB (two over
+       0.75 at ff). With the cascoded first stage: -0.52, -0.52 and -0.50 LSB at the nominal
+       corners and -0.83 to +0.46 LSB over the samples, two outside 0.75 (tt sample 1, ss
+       sample 3).
+     - search_error met; the samples open, listed (search_error_mismatch)
+   * - G2
+     - A1's first stage gives 43 dB, set by the input pair's own output resistance, so load
+       regulation reaches -0.17 to -0.21 % and -0.60 % in one sample at ss.
+     - high
+     - Cascodes on the input pair (pfet lvt, gate one diode below the tail, pair and cascodes in a
+       well on VIN), longer mirror and mirror cascodes, M6 at w = 48, Cc 2.8 pF; A1 redrawn,
+       DRC and LVS clean in its own configuration, 20618 um2.
+     - ``a1_gain``: 70.8, 70.0 and 63.3 dB at 0.1 mA and 70.8, 67.1 and 67.5 dB at 10 mA at tt, ss
+       and ff (43.7, 43.2 and 42.5 dB before); 4 samples at ss: 69.3 to 70.8 dB at 0.1 mA, 50.1
+       to 68.9 dB at 10 mA. ``function``, 24 samples: load regulation -0.004 to -0.021 % (-0.14
+       to -0.79 % before), accuracy 0.008 to 0.086 % in 23 samples, one unmeasured. Loop, load
+       step, cold start, quiescent current: see the README. The warm wake is slower at every
+       corner (2.43 to 4.96 us against 1.32 to 3.22 us).
+     - first_stage_gain met; the samples at 10 mA open, listed (first_stage_gain_mismatch), with
+       the DAC's steering switches; the wake's regression open (warm_wake)
+   * - G6
+     - CI is near its limit on a smaller machine: 2011 s on 8 cores, about 237 run-minutes.
+     - medium
+     - ``.ci/run`` prints its CPU time. ``trim_check`` is folded into the function bench, the
+       start bench carries both leak cases in one run, the recover, powerup and wake-step runs
+       end with their windows, the function bench stops its clock after READY and uses kit
+       transmission gates, and the long transients take steps of up to 10 ns.
+     - The whole ``.ci/run`` of this build: see the README.
+     - see the README
+   * - G7
+     - A merge left a conflict marker and a paragraph of the other side in the design notes.
+     - low
+     - The marker is gone and the paragraph is back in the entry on HALF's side.
+     - ``git grep`` for conflict markers finds none.
+     - closed
+   * - H5
+     - 30 minutes on 8 cores is not two hours on 2.
+     - medium
+     - As G6. The CPU time is printed from bash's ``times`` at the end of ``.ci/run``.
+     - The whole ``.ci/run``: see the README.
+     - see the README

@@ -80,7 +80,8 @@ def sink_transfer(corner, gate):
     """A1's second stage with its limiter: net current out of GATE against ITP, at two limits.
 
     ITP and GATE are forced, so the table holds M6 through the limiter less I6, at the limiter's
-    no-load current and at the tracking current of 10 mA.
+    no-load current and at the tracking current of 10 mA. Steps of 5 mV: with ITP forced against
+    the cascoded first stage every point needs gmin stepping, and 1 mV steps took 7 minutes a table.
     """
     tables = []
     for name, extra in (("floor", 0), ("track", 2.3e-6)):
@@ -90,7 +91,7 @@ vitp itp 0 dc 0.5
 vgf gate 0 dc {gate:.4f}
 .control
 alter ilimit dc = {extra:g}
-dc vitp 0.2 {corner.vdd:g} 1m
+dc vitp 0.2 {corner.vdd:g} 5m
 let inet = i(vgf)
 wrdata {table} inet
 .endc
