@@ -1667,3 +1667,26 @@ We also tried ngspice's default reltol of 1e-3 in place of 1e-4. The function be
 at tt and ss and took 20 % less time, and the start bench's times moved by 0.005 us at most. But
 the recover bench's final window at ss_n40C_1v62, 0.1 mA, from 1.4 V moved 0.99 mV against
 0.31 mV with 1e-4, next to the 1 mV rule of every flat window, so reltol stays at 1e-4.
+
+Warm wake with the cascoded first stage (open)
+----------------------------------------------
+
+With the held-reference latch and the cascoded first stage together, the start bench (extracted
+core) reads the warm wake at 2.62 and 2.43 us at tt_27C_1v80, 3.44 and 4.96 us at ss_n40C_1v62 and
+2.36 and 1.88 us at ff_105C_1v98, at 0.1 and 10 mA. Before the cascodes it read 2.02, 1.64, 3.22,
+2.97, 1.42 and 1.32 us, so the wake is slower at every corner and ff at 0.1 mA now misses 2 us as
+well. The waveforms show two kinds of slowness:
+
+- At tt and 10 mA VOUT reaches 1.184 V 2 us after EN and then creeps into the band at about
+  10 mV/us, entering 1 % at 2.43 us.
+- At light load the wake rings. At tt and 0.1 mA VOUT peaks at 1.214 V 2 us after EN and falls to
+  1.181 V 0.5 us later. At ff and 0.1 mA it swings between 1.06 and 1.25 V with a period of about
+  0.75 us for 2 us.
+
+Both point at A1's own settling in the soft enable's state, where PRESET holds A2 neutral and A1
+alone closes the loop. The cascodes raise ITP's resistance about thirty times, the mirror now has
+four times the gate area (its pole near 9 MHz by hand, against about 37 MHz before), and Cc went
+from 2.5 to 2.8 pF for the no-load margin. We have not separated these terms. The loop bench in
+the soft enable's state, which the wake's own work adds, is the run that should tell them apart.
+The accuracy rows were worth more than the wake's figures, which missed 2 us at ss before, so the
+cascoded first stage stays.
