@@ -163,6 +163,14 @@ on the extracted core.
      - at once
      - READY low, sequencer cleared, trim code kept
 
+In calibration A1 runs open loop with both inputs at VREF. During the first half of each trial
+cycle M6 is diode-connected, so ITP settles where M6 carries its bias plus the trial's residual,
+and the latch samples CMP's level on 0.25 pF. When the equaliser opens, the residual moves ITP
+and M6 swings CMP away from that held level, and the latch decides on the sign of that departure
+250 ns later. A residual of 0.25 LSB is read right at every corner (``a1_cmp``, extracted A1).
+A1's first stage is cascoded and gives 63 to 71 dB at 0.1 and 10 mA (``a1_gain``), so the code
+that the search finds with no load current holds to within 0.02 % from 0.1 to 10 mA.
+
 VOUT settles within 1 % of its settled value in 10.4 to 11.9 us of a cold start (start bench, both
 loads, three corners, extracted core). A warm wake settles in 1.30 to 1.98 us at tt_27C_1v80 and
 ff_105C_1v98 and in 2.9 to 3.2 us at ss_n40C_1v62 (see Known limits).
