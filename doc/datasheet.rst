@@ -171,9 +171,9 @@ and M6 swings CMP away from that held level, and the latch decides on the sign o
 A1's first stage is cascoded and gives 63 to 71 dB at 0.1 and 10 mA (``a1_gain``), so the code
 that the search finds with no load current holds to within 0.02 % from 0.1 to 10 mA.
 
-VOUT settles within 1 % of its settled value in 10.4 to 11.9 us of a cold start (start bench, both
-loads, three corners, extracted core). A warm wake settles in 1.30 to 1.98 us at tt_27C_1v80 and
-ff_105C_1v98 and in 2.9 to 3.2 us at ss_n40C_1v62 (see Known limits).
+VOUT settles within 1 % of its settled value in 10.6 to 12.5 us of a cold start (start bench, both
+loads, three corners, extracted core). A warm wake settles in 1.88 to 2.62 us at tt_27C_1v80 and
+ff_105C_1v98 and in 3.4 to 5.0 us at ss_n40C_1v62 (see Known limits).
 
 Through the soft enable VFILT follows VOUT through 40 kOhm, so A2 keeps its zero, and A1's sink
 limit is raised from about 30 to 270 uA, so A1 does not wind up while the gate comes down to the
@@ -217,16 +217,16 @@ devices are silent in transient.
      - Unit
      - Source
    * - Whole IP: \|VOUT - 1.2 V\| after the logic's calibration, 0.1 and 10 mA, typical
-     - 0.311
-     - 0.311
-     - 0.311
+     - 0.0674
+     - 0.0674
+     - 0.0674
      - ≤ 0.5
      - %
      - extracted core
    * - Whole IP: \|VOUT - 1.2 V\| after the logic's calibration, 0.1 and 10 mA, every corner
-     - 0.311
-     - 0.311
-     - 0.389
+     - 0.0597
+     - 0.0674
+     - 0.0818
      - ≤ 0.5
      - %
      - extracted core
@@ -238,51 +238,51 @@ devices are silent in transient.
      - %
      - extracted core
    * - Undershoot, 0.5 to 10 mA load step with 1 us edges
-     - 31.8
-     - 46.4
-     - 57.3
+     - 34.3
+     - 50.1
+     - 63.3
      - ≤ 80
      - mV
      - extracted core
    * - Overshoot, 10 to 0.5 mA load step with 1 us edges
-     - 45.1
-     - 57.6
-     - 63.7
+     - 48.5
+     - 62.0
+     - 62.0
      - ≤ 80
      - mV
      - extracted core
    * - Loop phase margin at 0.1, 1 and 10 mA
-     - 49.3
-     - 58.1
-     - 97.0
+     - 52.6
+     - 59.7
+     - 107
      - ≥ 45
      - deg
      - extracted core
    * - Cold start with calibration, to within 1% of the final output
-     - 10.1
-     - 11.3
-     - 12.0
+     - 10.6
+     - 11.4
+     - 12.5
      - ≤ 20
      - us
      - extracted core
    * - Warm wake from power-down with the code kept, to within 1% of the final output
-     - 1.32
-     - 2.02
-     - 3.22
+     - 1.88
+     - 2.62
+     - 4.96
      - ≤ 2
      - us
      - extracted core
    * - Quiescent current from VIN, no load, clock stopped
-     - 75.7
-     - 75.7
-     - 75.7
+     - 75.5
+     - 75.5
+     - 75.5
      - ≤ 80
      - uA
      - extracted core
    * - A1's tail in saturation at 0.6 V input common mode: VDS minus VDS,sat
-     - 222
-     - 596
-     - 984
+     - 158
+     - 464
+     - 784
      - ≥ 0
      - mV
      - extracted core
@@ -294,9 +294,9 @@ devices are silent in transient.
      - us
      - extracted core
    * - Model undershoot against the transistors, \|model - transistors\| / transistors
-     - 9.14
-     - 9.14
-     - 23.9
+     - 11.2
+     - 11.2
+     - 27.0
      - ≤ 20
      - %
      - model
@@ -343,37 +343,37 @@ devices are silent in transient.
      - ns
      - routed logic
    * - Supply rejection at 100 kHz, 10 mA
-     - 16.9
-     - 26.0
-     - 28.0
+     - 22.7
+     - 26.4
+     - 28.6
      - ≥ 25 (stretch)
      - dB
      - extracted core
    * - Power-down current from VIN at 27 C
-     - 0.0101
-     - 0.0101
-     - 0.0101
+     - 0.0115
+     - 0.0115
+     - 0.0115
      - ≤ 1 (stretch)
      - uA
      - extracted core
    * - A1 input offset before trim, sigma over mismatch samples (information)
-     - 1.56
-     - 1.56
-     - 1.56
+     - 1.10
+     - 1.10
+     - 1.10
      - none (stretch)
      - mV
      - extracted core
    * - Trim DAC half range, referred to A1's input (smallest over corners)
-     - 6.80
-     - 8.12
-     - 9.15
+     - 6.97
+     - 8.21
+     - 9.24
      - ≥ 0 (stretch)
      - mV
      - extracted core
    * - Output noise 10 Hz to 100 kHz at 10 mA, an estimate from .noise (estimate)
-     - 28.5
-     - 28.5
-     - 44.8
+     - 23.3
+     - 25.3
+     - 27.0
      - none (stretch)
      - uV
      - extracted core
@@ -385,74 +385,102 @@ devices are silent in transient.
      - %
      - model
    * - Warm wake to 1% with VFILT leaked to 0.25 V through power-down, as after a long power-down at 105 C
-     - 1.32
-     - 2.03
-     - 3.23
+     - 1.88
+     - 2.63
+     - 4.96
      - ≤ 2
      - us
      - extracted core
    * - Undershoot of a 0.5 to 10 mA step with a 1 us edge straight after a warm wake's READY, clock stopped
-     - 30.8
-     - 44.9
-     - 55.7
+     - 32.8
+     - 47.9
+     - 60.6
      - ≤ 80
      - mV
      - extracted core
    * - Loop phase margin with no external load (the divider's 20 uA only)
-     - 32.5
-     - 32.8
-     - 35.9
+     - 31.3
+     - 31.3
+     - 35.2
      - ≥ 30
      - deg
      - extracted core
    * - Loop gain margin over the load sweep, no load to 10 mA
-     - 10.7
-     - 12.6
-     - 47.3
+     - 11.1
+     - 13.0
+     - 47.4
      - ≥ 10
      - dB
      - extracted core
    * - VOUT's peak while VIN ramps from 0 in 10 us with EN tied to VIN and until the search ends, no load to 10 mA
-     - 0.000119
-     - 0.0098
-     - 0.585
+     - 0.000378
+     - 0.0139
+     - 0.574
      - ≤ 1.26
      - V
      - extracted core
    * - VOUT's peak from the start of a 10 us VIN ramp with EN tied to VIN up to READY, no load to 10 mA
      - 1.20
-     - 1.25
-     - 1.36
+     - 1.23
+     - 1.27
      - ≤ 1.26
      - V
      - extracted core
-   * - Code found by the whole IP's search against the code that nulls VOUT in the regulated state at 0.1 mA
-     - -3.73
-     - -1.52
-     - -1.07
-     - ≥ -1, ≤ 1
+   * - Code found by the whole IP's search against the code at which VFB meets VRS in the regulated state at 0.1 mA
+     - -0.522
+     - -0.512
+     - -0.496
+     - ≥ -0.75, ≤ 0.75
      - LSB
      - extracted core
-   * - The search error over 8 fixed-seed mismatch samples
-     - -7.43
-     - 
-     - -1.97
-     - ≥ -1, ≤ 1
+   * - The search error over 8 fixed-seed mismatch samples at every corner
+     - -0.832
+     - 0.0338
+     - 0.464
+     - ≥ -0.75, ≤ 0.75
      - LSB
+     - extracted core
+   * - VOUT from 0.1 to 10 mA at the searched code, regulated core, over 8 fixed-seed mismatch samples at every corner
+     - -0.0208
+     - -0.00417
+     - -0.00417
+     - ≥ -0.1, ≤ 0.1
+     - %
      - extracted core
    * - Back within 1% of the final output after VOUT and VFILT start off target in the regulated state, 0.1 mA
-     - 2.39
-     - 7.70
-     - 8.64
+     - 2.67
+     - 7.94
+     - 8.86
      - ≤ 5
      - us
      - extracted core
    * - Back within 1% of the final output after VOUT and VFILT start off target in the regulated state, no external load
-     - 4.69
-     - 8.92
-     - 10.1
+     - 4.87
+     - 9.63
+     - 12.7
      - ≤ 20
      - us
+     - extracted core
+   * - Smallest residual above which A1 and ldo_latch read every residual of either sign right after a -8 or +8 LSB trial, STROBE 250 ns after EQ falls
+     - 0.25
+     - 0.25
+     - 0.25
+     - ≤ 0.25
+     - LSB
+     - extracted core
+   * - A1's first-stage DC gain, ITP against VFB - VRS, in the regulated state at 0.1 and 10 mA
+     - 63.3
+     - 70.8
+     - 70.8
+     - ≥ 60
+     - dB
+     - extracted core
+   * - A1's first-stage DC gain over 4 fixed-seed mismatch samples
+     - 50.1
+     - 
+     - 70.8
+     - ≥ 60
+     - dB
      - extracted core
 
 .. figures-end
@@ -508,40 +536,40 @@ run that made the table above.
      - ss_n40C_1v62
      - ff_105C_1v98
    * - Undershoot, model (mV)
-     - 42.3
-     - 43.7
-     - 37.7
+     - 44.5
+     - 46.2
+     - 40.0
    * - Undershoot, transistors in the same run (mV)
-     - 46.1
-     - 56.7
-     - 31.5
+     - 50.1
+     - 63.3
+     - 34.3
    * - Difference (%, limit 20)
-     - 8.2
-     - 23.0
-     - 19.7
+     - 11.2
+     - 27.0
+     - 16.4
    * - Output noise 10 Hz to 100 kHz at 10 mA, estimate (uV)
-     - 28.6
-     - 24.1
-     - 33.0
+     - 25.2
+     - 20.9
+     - 29.5
    * - A1 offset sigma over 16 samples (mV)
-     - 1.06
-     - 1.04
-     - 1.05
+     - 0.99
+     - 0.98
+     - 0.98
    * - Trim LSB at A1's input (mV)
-     - 0.523
-     - 0.439
-     - 0.586
+     - 0.530
+     - 0.450
+     - 0.596
    * - Worst post-trim error over 1000 starts (%)
-     - 0.24
-     - 0.21
-     - 0.26
+     - 0.19
+     - 0.16
+     - 0.19
 
 The model's yield covers A1's offset, the trim's quantisation with HALF as drawn, the
-comparator's memory (taken as 0.25 LSB, the worst that ``a1_cmp`` reads) and the divider's
-mismatch. It does not cover the load error at 10 mA or the light-load soft enable, which set the
-transistor figures of the accuracy row, so its 100 % is far better than the transistors' 7 of 24
-samples within 0.5 %. The model's offset sigma (16 samples of A1 alone) is lower than the
-1.43 mV of the a1_offset row (30 samples with A1 in its bench).
+comparator's memory (taken as 0.25 LSB, the resolution that ``a1_cmp`` reads) and the divider's
+mismatch. It does not cover load regulation or the start residue, so its 100 % says nothing of
+the one transistor sample of the accuracy row that gives no figure; the other 23 lie within
+0.086 %. The model's offset sigma (16 samples of A1 alone) is a little lower than the 1.10 mV of
+the a1_offset row (30 samples with A1 in its bench).
 
 Logic
 -----
@@ -558,12 +586,12 @@ Known limits
 ------------
 
 Every row that is not met stands in ``signoff/pending`` with its figure and reason. The warm
-wake takes 2.0 us at tt_27C_1v80 and 0.1 mA and up to 3.2 us at ss_n40C_1v62, where the bias and
-the cold pass device's threshold leave the soft-start ramp running ahead of VOUT. The same
-catch-up makes the soft enable ring for about 0.4 us at ss_n40C_1v62 and 10 mA, with VOUT up to
-1.36 V at a cold start or power-up. At two clock cycles a bit the search ends 1 to 4 LSB below the
-regulated null (up to 7 LSB over mismatch at ss_n40C_1v62), because A1's comparator reads a small
-residual late, and with the 0.2 % of load regulation that leaves 5 of the 24 mismatch samples of
-the accuracy row between 0.52 and 0.59 %. From VOUT held at 0.6 V at 0.1 mA, A1 winds up and the
-output takes more than the 5 us of the recovery row to come back. The model's undershoot is 24 %
-from the transistors' at ss_n40C_1v62.
+wake takes 2.4 to 2.6 us at tt_27C_1v80 and up to 5.0 us at ss_n40C_1v62, and became slower at
+every corner with A1's cascoded first stage, whose settling in the soft enable's state has not
+been separated yet. At ss_n40C_1v62 the wake at 0.1 mA overshoots by about 0.1 V. One of the 24
+mismatch samples of the accuracy row (ss_n40C_1v62, sample 3) is still settling in its 0.1 mA
+window and gives no figure, while the other 23 lie within 0.086 %. Two samples end the search
+0.82 and 0.83 LSB below A1's own null, and two samples at ss_n40C_1v62 and 10 mA leave A1's first
+stage at 50 and 52 dB, where the trim DAC's steering switches lose their output resistance. From
+VOUT held at 0.6 V at 0.1 mA, A1 winds up and the output takes more than the 5 us of the recovery
+row to come back. The model's undershoot is 27 % from the transistors' at ss_n40C_1v62.
