@@ -1690,3 +1690,20 @@ from 2.5 to 2.8 pF for the no-load margin. We have not separated these terms. Th
 the soft enable's state, which the wake's own work adds, is the run that should tell them apart.
 The accuracy rows were worth more than the wake's figures, which missed 2 us at ss before, so the
 cascoded first stage stays.
+
+The whole ``.ci/run`` of this build, in a fresh clone with an empty HOME, took 1935 s on 8 cores
+and printed 208.5 core-minutes, over the 190 that two hours on 2 cores allow. The run folders put
+the function bench at 76 run-minutes (27 runs of about 170 s), start at 33 (6 of about 330 s),
+powerup at 23, the model at 15, recover at 10 and wake_step at 8; the planted faults' reruns took
+398 s of wall time. The cascoded first stage made the benches with a soft enable slower: the same
+start run took 218 s before it and 300 to 390 s after, as VOUT now rings and creeps through the
+wake. Single runs on this machine also vary by 20 to 50 % with the host's load. The next cuts, none
+of them run yet:
+
+- The function bench's clock may stop about 0.85 us after READY (14.6 us) instead of 17 us, and
+  the start bench's likewise after each READY.
+- The model's sink tables may take 10 mV steps. Each point needs gmin stepping against the
+  cascoded first stage, and the two tables still take about 70 s each at 5 mV.
+- The fault on A2's bias reruns the iq bench at three corners (about 190 s each). A shorter row
+  that it also fails would catch it for less.
+- The warm wake's own cure should take back most of the soft enable's added time.
