@@ -73,7 +73,7 @@ iheavy vout 0 0
 
 * the regulated state, not the one with VOUT at VIN
 * VOUT alone was not enough at ff_105C_1v98: two of 8 samples found VOUT and VFILT at VIN at one
-* code. The transient at tt_27C_1v80 gives the same figures as the bench without the muxes and
+* code. The transient at tt_27C_1v80 gives the same figures as the bench without the selectors and
 * the nodeset.
 .nodeset v(vout)=1.2 v(xcore.vfilt)=1.2
 
