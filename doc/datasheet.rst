@@ -77,8 +77,10 @@ Operating range
 The figures below hold over this range. The sign-off runs every bench at three corners of it:
 tt_27C_1v80 (typical), ss_n40C_1v62 (slow devices and high passives, -40 C, 1.62 V) and
 ff_105C_1v98 (fast devices and low passives, 105 C, 1.98 V), with 8 mismatch samples at each
-corner where matching matters. ``make crossings`` runs the short block benches at the four
-crossings of supply, temperature and passive spread as well.
+corner where matching matters. The load-step, start and wake figures are without mismatch. With
+mismatch at ss_n40C_1v62 the start and the wake overshoot further, and some samples undershoot or
+overshoot a 0.5 to 10 mA step by more than 80 mV. ``make crossings`` runs the short block benches
+at the four crossings of supply, temperature and passive spread as well.
 
 .. list-table::
    :header-rows: 1
@@ -486,9 +488,9 @@ devices are silent in transient.
 .. figures-end
 
 The accuracy row reads "not run" above because one of its 24 runs, ss_n40C_1v62 sample 3, printed
-no figure: its 0.1 mA window moved by 9.5 mV (code 16, +0.22 % on average), and the bench prints
-no error from a window that moves by more than 1 mV. The other 23 samples read 0.257 to 0.594 %
-(0.270 to 0.525 % at tt_27C_1v80), and four of them exceed 0.5 %.
+no figure: its 0.1 mA window moved by 7.4 mV, and the bench prints no error from a window that
+moves by more than 1 mV. The other 23 samples read 0.008 to 0.086 %, the worst at tt_27C_1v80
+sample 2, and the three corners without mismatch 0.060 to 0.082 % (function, extracted core).
 
 Main curves
 -----------
@@ -588,9 +590,10 @@ Known limits
 Every row that is not met stands in ``signoff/pending`` with its figure and reason. The warm
 wake takes 2.4 to 2.6 us at tt_27C_1v80 and up to 5.0 us at ss_n40C_1v62, and became slower at
 every corner with A1's cascoded first stage, whose settling in the soft enable's state has not
-been separated yet. At ss_n40C_1v62 the wake at 0.1 mA overshoots by about 0.1 V. One of the 24
-mismatch samples of the accuracy row (ss_n40C_1v62, sample 3) is still settling in its 0.1 mA
-window and gives no figure, while the other 23 lie within 0.086 %. Two samples end the search
+been separated yet. At ss_n40C_1v62 the wake at 0.1 mA overshoots by about 0.1 V after a 5 us
+power-down, and more after a shorter one, which leaves VOUT partly charged when EN rises. One of
+the 24 mismatch samples of the accuracy row (ss_n40C_1v62, sample 3) is still settling in its
+0.1 mA window and gives no figure, while the other 23 lie within 0.086 %. Two samples end the search
 0.82 and 0.83 LSB below A1's own null, and two samples at ss_n40C_1v62 and 10 mA leave A1's first
 stage at 50 and 52 dB, where the trim DAC's steering switches lose their output resistance. From
 VOUT held at 0.6 V at 0.1 mA, A1 winds up and the output takes more than the 5 us of the recovery
