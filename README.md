@@ -113,9 +113,13 @@ The figures table of the datasheet is written from a whole run by
 what CI runs (`.ci/run`, which also installs the Python packages and prints its wall and CPU
 time). The whole of `.ci/run` took 1935 s on 8 cores in a fresh clone with an empty HOME
 (2026-12-25) and printed 208.5 core-minutes of CPU time, over the 190 core-minutes that two hours
-on a 2-core machine allow. The function bench's 27 cold starts (76 run-minutes), the start bench
-(33), the powerup bench (23) and the model (15) take most of it; the cuts made so far and the
-next ones are in the design notes (CPU time of the sign-off, and its second pass).
+on a 2-core machine allow. A later whole run of the same circuits and benches, also on 8 cores in
+a fresh clone with an empty HOME (2026-12-25), took 3769 s and printed 415.0 core-minutes: the
+planted faults' reruns alone took 726 s against 398 s, so each simulation ran about 1.8 times
+slower on that host, and on a 2-core machine of that speed CI would not end in two hours. In the
+first run the function bench's 27 cold starts (76 run-minutes), the start bench (33), the powerup
+bench (23) and the model (15) take most of it; the cuts made so far and the next ones are in the
+design notes (CPU time of the sign-off, and its second pass).
 
 ## Layout of the tree
 
