@@ -79,8 +79,10 @@ tt_27C_1v80 (typical), ss_n40C_1v62 (slow devices and high passives, -40 C, 1.62
 ff_105C_1v98 (fast devices and low passives, 105 C, 1.98 V), with 8 mismatch samples at each
 corner where matching matters. The load-step, start and wake figures are without mismatch. With
 mismatch at ss_n40C_1v62 the start and the wake overshoot further, and some samples undershoot or
-overshoot a 0.5 to 10 mA step by more than 80 mV. ``make crossings`` runs the short block benches
-at the four crossings of supply, temperature and passive spread as well.
+overshoot a 0.5 to 10 mA step by more than 80 mV (undershoot 48.9 to 97.6 mV over 8 fixed-seed
+samples, extracted core with the logic, in a run outside the sign-off's benches). ``make
+crossings`` runs the short block benches at the four crossings of supply, temperature and passive
+spread as well.
 
 .. list-table::
    :header-rows: 1
@@ -593,8 +595,9 @@ every corner with A1's cascoded first stage, whose settling in the soft enable's
 been separated yet. At ss_n40C_1v62 the wake at 0.1 mA overshoots by about 0.1 V after a 5 us
 power-down, and more after a shorter one, which leaves VOUT partly charged when EN rises. One of
 the 24 mismatch samples of the accuracy row (ss_n40C_1v62, sample 3) is still settling in its
-0.1 mA window and gives no figure, while the other 23 lie within 0.086 %. Two samples end the search
-0.82 and 0.83 LSB below A1's own null, and two samples at ss_n40C_1v62 and 10 mA leave A1's first
-stage at 50 and 52 dB, where the trim DAC's steering switches lose their output resistance. From
+0.1 mA window and gives no figure, while the other 23 lie within 0.086 %. Two samples end the
+search 0.82 and 0.83 LSB below A1's own null, and two samples at ss_n40C_1v62 and 10 mA leave
+A1's first stage at 50 and 52 dB, where the trim DAC's steering switches lose their output
+resistance. From
 VOUT held at 0.6 V at 0.1 mA, A1 winds up and the output takes more than the 5 us of the recovery
 row to come back. The model's undershoot is 27 % from the transistors' at ss_n40C_1v62.
